@@ -6,7 +6,7 @@ CELLS := bias lna eq ceq_bank buffer step_source sampler preamp latch
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist clean test signoff demo
+.PHONY: all netlist clean test signoff demo reltol-check
 
 all: netlist rtl
 
@@ -18,8 +18,13 @@ signoff: all
 
 # Calibrate at typical with the large diode, print the code and figures, plot the response
 demo: all
+	bash .ci/install
 	signoff sim signoff/receiver.toml receiver --corner tt --at cpd=2e-12 --out build/demo
 	tclsh tcl/plot_response.tcl build/demo doc/response_tt.png
+
+# Recorded outside CI: the decisions must not change at a ten times tighter tolerance
+reltol-check: all
+	signoff sim signoff/receiver.toml decide --corner tt -D reltol=1e-5 --out build/reltol
 
 netlist: $(NETLISTS)
 

@@ -28,8 +28,9 @@ run that shows where it stands. "Open" rows are on signoff/pending.
      - blocks code_error cold
      - M3 runs at gm/Id near 16 and the sink is cascoded. Both swings are
        printed as the lowest SRC and sink drain voltages.
-     - receiver.src_min_v and sink_drain_min_v, thd.src_min_v. Open at
-       slow_cold until those runs are read against the saturation voltages.
+     - receiver.src_min_v and sink_drain_min_v, thd.src_min_v. At
+       slow_cold the sink keeps 30 mV above its saturation voltage at rest,
+       and THD misses there for another reason (doc/failures.rst). Open.
    * - F3
      - An off bank cell's floating plate is pushed past a rail and its NMOS
        switch leaks into C_eq.
@@ -49,8 +50,11 @@ run that shows where it stands. "Open" rows are on signoff/pending.
        flattest code.
      - risks code_error
      - The sequencer adds one to its result, saturating at 31.
-     - receiver.code_error_lsb at every corner. The recorded diode scan at
-       tt is not run yet. Open.
+     - receiver.code_error_lsb at every corner. In this design the added
+       code helps at tt with the large diode only: the search itself lands
+       on the best code or one below it in all six runs, and the added code
+       makes fast_hot miss by one (code 31 against 29). The recorded diode
+       scan at tt is not run yet. Open.
    * - F6
      - The tail of one code is comparable to the sampled noise, which
        transients cannot show.
@@ -76,7 +80,11 @@ run that shows where it stands. "Open" rows are on signoff/pending.
      - One code's tail is below ngspice's default tolerance.
      - risks calibration rows
      - reltol is 1e-4 for every simulation (signoff/receiver.toml).
-     - The recorded run at 1e-5 is not done yet. Open.
+     - ``make reltol-check`` runs decide at 1e-5. Recorded at tt: the same
+       four decisions, with the joined differences two codes below and
+       above the best at +1029 and -571 uV (small diode, 997 and -592 uV at
+       1e-4) and +1570 and -2516 uV (large diode, 1575 and -2524 uV).
+       Closed at tt.
    * - F10
      - One bench with every figure costs far more CPU than CI allows.
      - risks CI time

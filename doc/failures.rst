@@ -62,10 +62,10 @@ longer than any trial.
 Flatness of the large diode
 ---------------------------
 
-The flatness at the best code misses the 0.8 dB row with the 2.0 pF diode
-(0.94 dB with R_eq at 4.1 kOhm, tt). The response droops about 1 dB between
-10 and 40 MHz. Splitting it by stage, the input pole, the input stage and the
-equalizer each lose 0.25 to 0.55 dB over that octave pair. Attempts so far:
+The flatness at the best code missed the 0.8 dB row with the 2.0 pF diode
+(0.94 dB with R_eq at 4.1 kOhm, and 1.50 dB at code 31 with R_eq at
+3.3 kOhm, whose null lay beyond the bank). The response drooped about 1 dB
+between 10 and 40 MHz. Attempts, in order:
 
 1. Cascode M4 with the bleed at X (above): bandwidth 33 to 103 MHz, droop
    1.2 to 1.1 dB.
@@ -73,8 +73,20 @@ equalizer each lose 0.25 to 0.55 dB over that octave pair. Attempts so far:
    droop 1.14 to 1.08 dB.
 3. M3 at L = 0.2 and 0.26 um and twice the width, for lower gds: droop 1.08
    to 1.07 dB.
+4. Swapping one part at a time for an ideal one (R_in, the loads, R_eq, R_f,
+   the V_B capacitor) showed that only V_B mattered. See the next entry.
 
-The row stays listed with its best figure.
+With 10 pF on V_B and the wider bank the row is met at tt: 0.51 dB with the
+large diode and 0.52 dB with the small one (receiver bench).
+
+Input pole not a single pole
+----------------------------
+
+R_in returns to V_B, the gate of the replica diode, which has about 1.6 kOhm
+of its own. With only 1 pF on V_B that impedance changes between 1 and
+50 MHz, so the input pole is not quite a single pole and no C_eq cancels it.
+With an ideal bank the best flatness for the large diode was 0.76 dB.
+10 pF on V_B brought it to 0.44 dB.
 
 Bank too narrow for both diodes
 -------------------------------
@@ -88,11 +100,199 @@ so the plan's range cannot keep the best code off 0 and 31. The bank now uses
 C_min = 1.2 pF and r = 1.065 (1.2 to 8.5 pF, a ratio of 7.1), which puts the
 two optima near codes 3 and 27. One code is now a 6.5 % step instead of 5.5 %.
 
-Input pole not a single pole
-----------------------------
+Bias noise through the bleed mirrors
+------------------------------------
 
-R_in returns to V_B, the gate of the replica diode, which has about 1.6 kOhm
-of its own. With only 1 pF on V_B that impedance changes between 1 and
-50 MHz, so the input pole is not quite a single pole and no C_eq cancels it.
-With an ideal bank the best flatness for the large diode was 0.76 dB.
-10 pF on V_B brought it to 0.44 dB.
+The first noise run gave 53 nA at 105 C against 40 nA. Per-device
+contributions from .noise put the 20 uA reference chains on top: the PMOS
+reference diodes and NMOS mirrors in the input stage and the equalizer, and
+the bias cell's output devices. The bleeds copy that current 35 and 27 times
+into D1 and X, and the sink copies it 32 times into SRC. Each reference now
+reaches its mirror gates through 100 kOhm of rhigh with 5 pF to VDDA (2 pF to
+VSSA at the sink gate), which filters it above about 0.3 MHz. The noise fell
+to 28 nA at tt and 105 C. The price is a settling time constant of about
+0.5 us on those gates after power-up.
+
+Photodiode shot noise made the operating point fail
+---------------------------------------------------
+
+The bench photodiode first produced its DC photocurrent through a forward
+diode biased by a voltage source, so that .noise would see 2qI. With 1 uA
+the THD bench's operating point failed, and the diode's bias depended on
+temperature. The DC current now comes from a current source, and 2qI is the
+thermal noise of a resistor of 2kT/(qI) whose noise current is copied across
+the photodiode.
+
+Distortion at the extreme corners
+---------------------------------
+
+THD meets -36 dB at tt (-39.5 dB) and fast_hot (-41.9 dB) but not at
+slow_cold (-32.4 dB). N1 stays clean there (-44.6 dB), so the distortion
+comes after the input stage. The equalizer's operating points follow the bias
+current, which spreads from -34 % to +51 % over the corners, and N2 is the
+small difference of the sink and bleed currents. At slow_cold N2 sits at
+0.98 V on a 1.08 V supply, above the buffer's input range, and at fast_hot
+M4 is within 50 mV of triode. A wider sink with a higher cascode bias was
+tried (MSK 480 um, MCD 1.5 um): slow_cold stayed at -32.5 dB and fast_hot
+fell to -34.4 dB, so it was taken back. The fix needs a bias that holds its
+current over temperature, or a bleed that follows R_L2 rather than the sink.
+
+Added code at fast_hot
+----------------------
+
+The sequencer adds one code to the search result. With the large diode at
+fast_hot the search found 30, the sequencer gave 31 and the sweep's best code
+is 29, which misses the 1 LSB row by one. In the six corner runs the search
+alone lands on the best code or one below it, so the rule helps only at tt
+with the large diode. It stays as the plan has it until the review of that
+rule is repeated with these figures.
+
+Bias generator and output buffer
+--------------------------------
+
+The figures below come from the schematics (``bias_startup`` and ``buffer_loop``
+through ``signoff sim``, plus hand runs of the closed loop at the same corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Target
+   * - Bias output current (IBLNA)
+     - 19.7 uA
+     - 13.0 uA
+     - 29.7 uA
+     - 20 uA within about 25 %
+   * - Bias supply current
+     - 0.108 mA
+     - 0.071 mA
+     - 0.163 mA
+     - at most 0.15 mA
+   * - Bias start-up time
+     - 1.14 us
+     - 1.27 us
+     - 1.00 us
+     - at most 2 us
+   * - Buffer phase margin, 2 pF
+     - 71.5 deg
+     - 62.5 deg
+     - 74.5 deg
+     - 60 typical, 50 at every corner
+   * - Buffer unity-gain frequency
+     - 409 MHz
+     - 243 MHz
+     - 555 MHz
+     - about 400 MHz
+   * - Buffer supply current
+     - 1.03 mA
+     - 0.40 mA
+     - 1.96 mA
+     - about 1.3 mA, at most 1.5 mA
+
+Bias output spread
+~~~~~~~~~~~~~~~~~~
+
+The outputs miss the 25 % window at both extreme corners. The core runs in weak
+inversion, where the beta multiplier sets I = U_T ln(K) / R1. That current is
+proportional to absolute temperature, and rppd adds its own 9 % between wcs and
+bcs, so the ratio between fast_hot and slow_cold cannot fall much below 1.9 with
+rppd alone. We measured 2.3. A CTAT share would flatten the current but would
+break the constant-gm tracking that the LNA gain relies on, so we left it out.
+The supply current follows the same spread and reaches 0.163 mA at fast_hot.
+
+Note that the start-up bench cannot prove that MS3 is needed. With K = 8 the
+zero-current state of the weak-inversion core is unstable in the models, so a
+copy without MS3 also starts during the 1 us ramp. The guard was checked with a
+dead output instead (no figure is printed below 5 uA).
+
+Buffer at slow_cold
+~~~~~~~~~~~~~~~~~~~
+
+The PMOS bias chain of the class-AB control (MPR over MF1R) needs two PMOS
+source-gate drops plus the saturation voltage of MCP. At 1.08 V and -40 C that
+leaves VGB1 at 35 mV, MCP drops into triode and MF1 carries only 3.5 uA. The
+NMOS loop alone then sets the output current at 0.18 mA instead of 0.69 mA.
+The loop stays stable (62.5 deg), but the unity-gain frequency falls to
+243 MHz and HD2 for 20 mV peak-to-peak at 10 MHz rises from 0.014 % at tt to
+0.28 %.
+
+Other limits
+~~~~~~~~~~~~
+
+- The supply current at fast_hot is 1.96 mA because IBBUF is 51 % high there
+  and the translinear ratio of the output stage drifts from 30 to 48.
+- Low-frequency loop gain is about 40 dB at tt, which leaves a 1 % gain error.
+- With 1.05 V at the input and a 1.2 V supply, MP and M1 sit at the edge of
+  saturation. At slow_cold the usable input range ends near 0.95 V.
+- With 4 pF on OUT (calibration) the closed-loop step overshoots by 8 % at tt
+  and 10 % at slow_cold, and the response peaks by 1.5 dB at slow_cold.
+
+Decision path
+-------------
+
+Comparator offset under mismatch
+   The comparator bench meets the 150 uV row with no mismatch at every corner, but not under the
+   ten mismatch samples at tt. Nine samples flip between -200 and +80 uV, and sample 3 decides 1
+   at every tail down to -300 uV, so it prints no figure. In that sample the joined input is
+   -242 uV and the preamplifier delivers -20.8 mV to the latch just before LATCH, yet COMP comes
+   out 1. The StrongARM offset in that sample is therefore above 20 mV, and the preamplifier gain
+   of about 90 does not bring it under 150 uV. The mean of the other nine samples is about
+   -70 uV, which also points at the latch. Bigger cross-coupled devices in the latch and more
+   preamplifier gain are the first things to try. Charge kicked back onto the floating latch
+   inputs (OUTP, OUTM) has not been ruled out.
+
+.. list-table:: Comparator bench, 16 trials from -300 to +300 uV (40 uV steps)
+   :header-rows: 1
+
+   * - Run
+     - offset_uv
+   * - tt, no mismatch
+     - 0
+   * - slow_cold, no mismatch
+     - 0
+   * - fast_hot, no mismatch
+     - 80
+   * - tt, mismatch samples 1 to 10
+     - 120, 0, none, 80, 0, 160, 80, 200, 80, 80
+
+Sampler parasitics at JOIN
+   The early capacitors first carried the bypass switch and the late ones did not. The extra
+   7 fF or so weights the joined average towards the early sample, which sits on the high side
+   of the step on M and the low side on P, and gave -73 uV at P - M for any tail. Every late
+   capacitor now carries a dummy bypass switch of the same size, held off, and the error is 6 uV.
+
+Preamplifier gain just under 40 dB
+   The two stages give 39.4 dB at tt with 20 uA per stage. The input pairs run at only 0.27 V of
+   drain-source voltage, because the 0.95 V input common mode and the 1.08 V supply at slow_cold
+   leave little room, and their output conductance limits each stage to about 9.6.
+
+Operating point at slow_cold
+   The floating sample, coupling and latch input nodes stop ngspice's operating point at slow_cold
+   (gmin and source stepping both fail). The bench starts the transient with uic, and every
+   run in the table above used it.
+
+JOIN and ER on the same edge
+   The comparator bench runs 11-cycle trials, in which the fall of JOIN and the rise of the next
+   ER come on the same clock edge. The JOIN switches turn off one to two gate delays before the
+   early bypass turns on, so the sampler does not interlock the two. The sequencer leaves two
+   cycles between them.
+
+Decision noise (estimate from .noise)
+   The preamplifier's input-referred noise is 13.6 nV/rtHz white (15.7 nV/rtHz at 1 MHz), and
+   85 uV rms integrated over its bandwidth (26 MHz at -3 dB). Each 1 pF sample capacitor holds
+   64 uV rms of kT/C at 27 C, so P - M carries about 45 uV rms with both sets joined. Together
+   this is about 96 uV rms at the decision, which is large against the 0.5 mV tail of one code
+   with the small diode at slow_cold. Less preamplifier bandwidth or more input-pair current
+   would reduce it.
+
+Sequencer outputs wider than 32 bits
+------------------------------------
+
+The d_cosim wrapper first passed the sequencer's 48 outputs as one vector.
+ngspice hung, because its Icarus interface packs each port into one 32-bit
+word (24 bits worked, 40 did not). The wrapper now has one input vector and
+two output vectors of 32 and 16 bits. Icarus keeps ports in declaration
+order, so the reordering that Verilator would bring does not arise.

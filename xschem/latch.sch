@@ -34,48 +34,48 @@ C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=LATB}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=VSSA}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSSA}
 T {drives tail and four precharge gates} 1140 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MTAIL l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MTAIL l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l17 lab=TS}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=CK}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=VSSA}
-T {fast regeneration start} 1500 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MINP l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak tail, long integration raises the pair gain} 1500 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MINP l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=FP}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=INP}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=TS}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=VSSA}
-T {large pair, offset near 2 mV} 1860 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MINM l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {large pair for matching, 16 um2} 1860 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 0 0 0 {name=MINM l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 1 {name=l25 lab=FM}
 C {lab_pin.sym} 2140 0 0 0 {name=l26 lab=INM}
 C {lab_pin.sym} 2180 30 0 1 {name=l27 lab=TS}
 C {lab_pin.sym} 2180 0 0 1 {name=l28 lab=VSSA}
-T {large pair, offset near 2 mV} 2220 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MXNP l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {large pair for matching, 16 um2} 2220 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=MXNP l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 -30 0 1 {name=l29 lab=XP}
 C {lab_pin.sym} 2500 0 0 0 {name=l30 lab=XM}
 C {lab_pin.sym} 2540 30 0 1 {name=l31 lab=FP}
 C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=VSSA}
-T {cross pair, L 2x min for matching} 2580 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 0 0 0 {name=MXNM l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross pair, long and wide for matching} 2580 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 0 0 0 {name=MXNM l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2900 -30 0 1 {name=l33 lab=XM}
 C {lab_pin.sym} 2860 0 0 0 {name=l34 lab=XP}
 C {lab_pin.sym} 2900 30 0 1 {name=l35 lab=FM}
 C {lab_pin.sym} 2900 0 0 1 {name=l36 lab=VSSA}
-T {cross pair, L 2x min for matching} 2940 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3240 0 0 0 {name=MXPP l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross pair, long and wide for matching} 2940 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3240 0 0 0 {name=MXPP l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3260 30 0 1 {name=l37 lab=XP}
 C {lab_pin.sym} 3220 0 0 0 {name=l38 lab=XM}
 C {lab_pin.sym} 3260 -30 0 1 {name=l39 lab=VDDA}
 C {lab_pin.sym} 3260 0 0 1 {name=l40 lab=VDDA}
-T {cross pair, L 2x min for matching} 3300 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MXPM l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cross pair, long and wide for matching} 3300 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MXPM l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 30 0 1 {name=l41 lab=XM}
 C {lab_pin.sym} 3580 0 0 0 {name=l42 lab=XP}
 C {lab_pin.sym} 3620 -30 0 1 {name=l43 lab=VDDA}
 C {lab_pin.sym} 3620 0 0 1 {name=l44 lab=VDDA}
-T {cross pair, L 2x min for matching} 3660 -70 0 0 0.2 0.2 {}
+T {cross pair, long and wide for matching} 3660 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3960 0 0 0 {name=MPRXP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 30 0 1 {name=l45 lab=XP}
 C {lab_pin.sym} 3940 0 0 0 {name=l46 lab=CK}

@@ -282,14 +282,14 @@ C {lab_pin.sym} 3940 780 0 0 {name=l170 lab=Y2M}
 C {lab_pin.sym} 3980 810 0 1 {name=l171 lab=T2}
 C {lab_pin.sym} 3980 780 0 1 {name=l172 lab=VSSA}
 T {second pair, smaller gate load} 4020 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CC2P model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=CC2P model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l173 lab=X2P}
 C {lab_pin.sym} 0 1070 0 0 {name=l174 lab=OUTP}
-T {0.5 pF, 20x the latch gate} 60 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 1040 0 0 {name=CC2M model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
+T {1 pF, large against the latch gate} 60 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 1040 0 0 {name=CC2M model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 360 1010 0 0 {name=l175 lab=X2M}
 C {lab_pin.sym} 360 1070 0 0 {name=l176 lab=OUTM}
-T {0.5 pF, 20x the latch gate} 420 970 0 0 0.2 0.2 {}
+T {1 pF, large against the latch gate} 420 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1040 0 0 {name=MZ3PN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1010 0 1 {name=l177 lab=OUTP}
 C {lab_pin.sym} 700 1040 0 0 {name=l178 lab=AZ3}

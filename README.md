@@ -22,25 +22,41 @@ the zero's capacitor is a 5-bit bank, and the block finds its code by itself aft
 ## Results
 
 Schematic figures at the typical corner (tt, 1.2 V, 27 C), each from
-`signoff sim signoff/receiver.toml BENCH --corner tt` on the committed sources. No block is drawn
-yet, so no figure comes from an extracted layout. The full sign-off over the three corners runs in
-CI, and what it does not meet is listed in [signoff/pending](signoff/pending).
+`signoff sim signoff/receiver.toml BENCH --corner tt` on the committed sources (the receiver figures
+for the 2.0 pF diode from `make demo`). No block is drawn yet, so no figure comes from an extracted
+layout. The full sign-off over the three corners runs in CI, and everything that it does not meet
+is listed in [signoff/pending](signoff/pending).
 
 | Row | Limit | 2.0 pF diode | 0.52 pF diode | Bench |
 |---|---|---|---|---|
-| Transimpedance at 10 MHz | at least 79 dBOhm | 81.9 dBOhm | 81.5 dBOhm | receiver |
-| -3 dB bandwidth | at least 80 MHz | 121 MHz | 213 MHz | receiver |
-| Flatness, 200 kHz to 40 MHz, calibrated code | at most 0.8 dB | 0.51 dB | 0.52 dB | receiver |
-| Flatness at reset code 16 (printed only) | | 3.74 dB | 2.41 dB | receiver |
-| Calibrated code against the best of 32 | at most 1 LSB | 27 / 27 | 4 / 3 | receiver |
+| Transimpedance at 10 MHz | at least 79 dBOhm | 82.1 dBOhm | 81.8 dBOhm | receiver |
+| -3 dB bandwidth | at least 80 MHz | 132 MHz | 207 MHz | receiver |
+| Flatness, 200 kHz to 40 MHz, calibrated code | at most 0.8 dB | 0.25 dB | 0.33 dB | receiver |
+| Flatness at reset code 16 (printed only) | | 3.59 dB | 2.54 dB | receiver |
+| Calibrated code, best of 32 | within 1 LSB | 27, 27 | 3, 2 | receiver |
 | Calibration time from reset release, 20 MHz | at most 6 us | 4.90 us | 4.90 us | receiver |
-| Supply power, calibration idle | at most 6.2 mW | 3.49 mW | 3.49 mW | receiver |
-| Decisions two codes either side of the best | 1 | DECIDE_L | DECIDE_S | decide |
-| Input-referred noise, 1 to 80 MHz, 105 C (.noise) | at most 40 nA | NOISE | | noise |
-| THD, 1 uA plus 1 uA peak at 10 MHz | at most -36 dB | THD | | thd |
-| Buffer phase margin, 2 pF | at least 50 deg | PM | | buffer_loop |
-| Bias start-up from a supply ramp | at most 2 us | STARTUP | | bias_startup |
-| Comparator offset after auto-zero, no mismatch | at most 150 uV | OFFSET | | comparator |
+| Supply power, calibration idle | at most 6.2 mW | 3.48 mW | 3.48 mW | receiver |
+| Decisions two codes either side of the best | 1 | 1 | 1 | decide |
+| Flatness at the best code, worst of 10 mismatch samples | at most 0.8 dB | 0.33 dB | 0.33 dB | sweep |
+| Input-referred noise, 1 to 80 MHz, 105 C (.noise) | at most 40 nA | 28.0 nA | | noise |
+| THD, 1 uA plus 1 uA peak at 10 MHz | at most -36 dB | -39.5 dB | | thd |
+| Buffer phase margin, 2 pF | at least 50 deg | 71.5 deg | | buffer_loop |
+| Bias start-up from a supply ramp | at most 2 us | 1.14 us | | bias_startup |
+| Comparator offset after auto-zero, no mismatch | at most 150 uV | 0 uV (flip within 20 uV) | | comparator |
+| Comparator offset, 10 mismatch samples | at most 150 uV | 200 uV, one sample never flips (missed) | | comparator |
+
+At the extreme corners (same benches with `--corner slow_cold` and `--corner fast_hot`, schematic):
+
+| Row | slow_cold, 2.0 pF | slow_cold, 0.52 pF | fast_hot, 2.0 pF | fast_hot, 0.52 pF |
+|---|---|---|---|---|
+| Transimpedance at 10 MHz | 83.0 dBOhm | 82.6 dBOhm | 81.4 dBOhm | 80.7 dBOhm |
+| -3 dB bandwidth | 120 MHz | 190 MHz | 131 MHz | 206 MHz |
+| Flatness, calibrated code | 0.46 dB | 0.27 dB | 0.72 dB | 0.36 dB |
+| Calibrated code, best of 32 | 26, 25 | 2, 1 | 31, 29 (missed) | 6, 5 |
+| Input-referred noise, 105 C | 26.8 nA | | 29.1 nA | |
+| THD | -32.4 dB (missed) | | -41.9 dB | |
+| Buffer phase margin | 62.5 deg | | 74.5 deg | |
+| Bias start-up | 1.27 us | | 1.00 us | |
 
 The equalized response of a calibration run at tt, drawn by `make demo`:
 
@@ -48,11 +64,12 @@ The equalized response of a calibration run at tt, drawn by `make demo`:
 
 ## Using it
 
-Two commands set up and run everything on a fresh machine with the tools below installed:
+Two commands set up and run everything on a fresh machine with the tools below installed. Each
+installs the Debian packages it needs first (`.ci/install`).
 
 ```
 make demo        # calibrate at tt with the 2.0 pF diode, print the code and figures, draw doc/response_tt.png
-bash .ci/run     # install what is missing, then `make test`: builds from source, unit tests, signoff run
+bash .ci/run     # then `make test`: builds from source, unit tests, signoff run on signoff/receiver.toml
 ```
 
 `make test` netlists the xschem cells, builds the sequencer for co-simulation, runs the Icarus
