@@ -53,7 +53,8 @@ run that shows where it stands. "Open" rows are on signoff/pending.
      - receiver.code_error_lsb at every corner. In this design the added
        code helps at tt with the large diode only: the search itself lands
        on the best code or one below it in all six runs, and the added code
-       makes fast_hot miss by one (code 31 against 29). The recorded diode
+       makes fast_hot miss by one with the small diode (code 7 against
+       5). The recorded diode
        scan at tt is not run yet. Open.
    * - F6
      - The tail of one code is comparable to the sampled noise, which

@@ -140,11 +140,12 @@ current over temperature, or a bleed that follows R_L2 rather than the sink.
 Added code at fast_hot
 ----------------------
 
-The sequencer adds one code to the search result. With the large diode at
-fast_hot the search found 30, the sequencer gave 31 and the sweep's best code
-is 29, which misses the 1 LSB row by one. In the six corner runs the search
-alone lands on the best code or one below it, so the rule helps only at tt
-with the large diode. It stays as the plan has it until the review of that
+The sequencer adds one code to the search result. With the small diode at
+fast_hot the search found 6, the sequencer gave 7 and the sweep's best code
+is 5, which misses the 1 LSB row by one. In the six corner runs the search
+alone lands on the best code or one above or below it, so the rule helps only
+at tt with the large diode. Before the latch was enlarged, the same miss
+showed with the large diode at fast_hot (31 against 29). It stays as the plan has it until the review of that
 rule is repeated with these figures.
 
 Bias generator and output buffer
@@ -234,29 +235,69 @@ Decision path
 -------------
 
 Comparator offset under mismatch
-   The comparator bench meets the 150 uV row with no mismatch at every corner, but not under the
-   ten mismatch samples at tt. Nine samples flip between -200 and +80 uV, and sample 3 decides 1
-   at every tail down to -300 uV, so it prints no figure. In that sample the joined input is
-   -242 uV and the preamplifier delivers -20.8 mV to the latch just before LATCH, yet COMP comes
-   out 1. The StrongARM offset in that sample is therefore above 20 mV, and the preamplifier gain
-   of about 90 does not bring it under 150 uV. The mean of the other nine samples is about
-   -70 uV, which also points at the latch. Bigger cross-coupled devices in the latch and more
-   preamplifier gain are the first things to try. Charge kicked back onto the floating latch
-   inputs (OUTP, OUTM) has not been ruled out.
+   In the first cut, sample 3 of the comparator bench at tt never flipped, even though the
+   preamplifier put -20.8 mV on the latch inputs just before LATCH. We drove the latch of that
+   sample from a 10 ohm source in place of the preamplifier and got -20.5 mV, so the offset was
+   the latch's and not kickback onto OUTP and OUTM. The waveforms show the mechanism. The 4/0.13 um
+   tail pulled FP and FM to ground within 0.5 ns. That left the input pair in strong inversion with
+   little gain while it integrated, so the 2/0.26 um cross-coupled pairs made the decision. On its
+   own, with twelve fixed seeds, the latch showed 7.9 mV rms. The preamplifier's gain of about 86
+   turns that into about 90 uV at its input.
 
-.. list-table:: Comparator bench, 16 trials from -300 to +300 uV (40 uV steps)
+   The tail is now 0.5/1 um, so FP and FM take 1 to 2 ns to fall, and the input pair integrates
+   at low current before the cross-coupled pairs take over. Those pairs are now 4/0.5 um. The
+   latch alone came down to 2.1 mV rms, and sample 3 came down to -160 uV. In that sample the
+   8/0.5 um input pair was the main term, with a 6.9 mV threshold difference (2.5 sigma), plus
+   +24 uV from the sampler and +10 uV from the preamplifier. We then grew the input pair to 16/1 um
+   and CC2P and CC2M from 0.5 to 1 pF. The larger capacitors keep the bigger gate from eating into
+   the signal, and the gain at the latch inputs stays at about 88. The latch of sample 3 now has
+   -5.3 mV of its own offset, and the row is met with 120 uV at worst.
+
+   The latch decides 1 mV in 3.5 ns at tt and in 4.8 ns at slow_cold, well inside the 50 ns LATCH
+   pulse. It still kicks OUTP and OUTM down by about 0.36 V in common mode when LATCH rises. In
+   sample 3, the difference between them moves from -9.7 to -4.1 mV during the decision, so the
+   in-circuit offset is a few mV worse than the latch's own. More capacitance at X2P and X2M would
+   reduce this, at the cost of the stage 2 settling.
+
+.. list-table:: Comparator bench at tt, mismatch samples 1 to 10 (offset_uv, sign of the flip point in parentheses)
    :header-rows: 1
 
-   * - Run
-     - offset_uv
-   * - tt, no mismatch
-     - 0
-   * - slow_cold, no mismatch
-     - 0
-   * - fast_hot, no mismatch
-     - 80
-   * - tt, mismatch samples 1 to 10
+   * - Attempt
+     - Change
+     - Samples 1 to 10
+     - Worst
+   * - First cut
+     - None
      - 120, 0, none, 80, 0, 160, 80, 200, 80, 80
+     - none (sample 3 does not flip)
+   * - 1
+     - Latch tail 0.5/1 um, cross-coupled NMOS and PMOS 4/0.5 um
+     - 120 (-), 40 (+), 160 (-), 0, 40 (+), 0, 80 (-), 80 (-), 40 (+), 80 (-)
+     - 160
+   * - 2
+     - As attempt 1, plus latch input pair 16/1 um and CC2P, CC2M 1 pF
+     - 80 (-), 40 (+), 120 (-), 0, 40 (+), 40 (-), 40 (-), 80 (-), 40 (-), 80 (-)
+     - 120
+
+With attempt 2 and no mismatch, the bench prints 40 uV at slow_cold and 120 uV at fast_hot. Both
+flip cleanly. At fast_hot the sampler adds about +100 uV to P - M for any tail, and the
+preamplifier gain falls to about 40, so that corner has the least margin.
+
+.. list-table:: Supply current at tt, attempt 2
+   :header-rows: 1
+
+   * - Block and state
+     - Current
+   * - Preamplifier, CAL_ON high (VDDA, besides IB)
+     - 57 uA
+   * - Preamplifier, CAL_ON low
+     - 5 nA
+   * - Latch, LATCH low
+     - 2 nA
+   * - Latch, LATCH high after the decision
+     - 53 nA
+   * - Latch, average while clocked at 10 MHz
+     - 4.4 uA
 
 Sampler parasitics at JOIN
    The early capacitors first carried the bypass switch and the late ones did not. The extra

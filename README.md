@@ -42,21 +42,21 @@ is listed in [signoff/pending](signoff/pending).
 | THD, 1 uA plus 1 uA peak at 10 MHz | at most -36 dB | -39.5 dB | | thd |
 | Buffer phase margin, 2 pF | at least 50 deg | 71.5 deg | | buffer_loop |
 | Bias start-up from a supply ramp | at most 2 us | 1.14 us | | bias_startup |
-| Comparator offset after auto-zero, no mismatch | at most 150 uV | 0 uV (flip within 20 uV) | | comparator |
-| Comparator offset, 10 mismatch samples | at most 150 uV | 200 uV, one sample never flips (missed) | | comparator |
+| Comparator offset after auto-zero, worst of 10 mismatch samples | at most 150 uV | 120 uV | | comparator |
 
 At the extreme corners (same benches with `--corner slow_cold` and `--corner fast_hot`, schematic):
 
 | Row | slow_cold, 2.0 pF | slow_cold, 0.52 pF | fast_hot, 2.0 pF | fast_hot, 0.52 pF |
 |---|---|---|---|---|
-| Transimpedance at 10 MHz | 83.0 dBOhm | 82.6 dBOhm | 81.4 dBOhm | 80.7 dBOhm |
-| -3 dB bandwidth | 120 MHz | 190 MHz | 131 MHz | 206 MHz |
-| Flatness, calibrated code | 0.46 dB | 0.27 dB | 0.72 dB | 0.36 dB |
-| Calibrated code, best of 32 | 26, 25 | 2, 1 | 31, 29 (missed) | 6, 5 |
+| Transimpedance at 10 MHz | 82.6 dBOhm | 82.6 dBOhm | 81.1 dBOhm | 80.8 dBOhm |
+| -3 dB bandwidth | 121 MHz | 190 MHz | 131 MHz | 220 MHz |
+| Flatness, calibrated code | 0.39 dB | 0.27 dB | 0.36 dB | 0.54 dB |
+| Calibrated code, best of 32 | 25, 25 | 2, 1 | 30, 29 | 7, 5 (missed) |
 | Input-referred noise, 105 C | 26.8 nA | | 29.1 nA | |
 | THD | -32.4 dB (missed) | | -41.9 dB | |
 | Buffer phase margin | 62.5 deg | | 74.5 deg | |
 | Bias start-up | 1.27 us | | 1.00 us | |
+| Comparator offset, no mismatch | 40 uV | | 120 uV | |
 
 The equalized response of a calibration run at tt, drawn by `make demo`:
 
