@@ -74,7 +74,7 @@ run that shows where it stands. "Open" rows are on signoff/pending.
      - A weak sink moves the null past code 31.
      - risks flatness
      - The sink is cascoded, and the bank was widened to 1.2 to 8.5 pF with
-       r = 1.065 (see doc/failures.rst). The sink is about 14 R_eq at tt,
+       r = 1.065 (see doc/failures.rst). The sink is about 15 R_eq at tt,
        short of 20 R_eq.
      - sweep.best_code at every corner. The sink rule is open.
    * - F9

@@ -24,17 +24,18 @@ A single long-channel sink (L = 8 um, 0.65 mA) sat only 0.3 V above its
 saturation voltage and showed 12.7 kOhm, about 2 R_eq instead of the 20 R_eq
 that finding F8 of the review asks for. The sink then sets the zero, and the
 large-diode null moved past code 31. The sink is now cascoded (MSK under MSKC,
-with a diode bias at VCS), which gives roughly 70 kOhm at tt. That is still
+with a diode bias at VCS). From its operating point at tt the sink shows about
+80 kOhm, (1 + (gm + gmb) r_o,cascode) r_o,sink + r_o,cascode. That is still
 below 20 R_eq, so the F8 rule is open and listed.
 
 R_eq against the bank range
 ---------------------------
 
 The zero needs C_eq = R_in C_T / R_eq, with R_in near 16.6 kOhm once the
-replica's own resistance is counted. With R_eq at 5.9 kOhm and the weak sink
+replica's own resistance is counted. With R_eq at l = 4.3 um (about 6.5 kOhm) and the weak sink
 the large-diode null fell beyond code 31. Two corrections in the wrong
-direction (R_eq lowered to 4.1 and 3.3 kOhm) moved it further out, because a
-smaller R_eq needs a larger C_eq. R_eq is now 4.9 kOhm, which leaves both
+direction (R_eq lowered to l = 2.9 and 2.3 um) moved it further out, because a
+smaller R_eq needs a larger C_eq. R_eq is now 5.3 kOhm (l = 3.5 um), which leaves both
 diodes inside the bank. The two diodes need about 26 codes between their
 nulls, so only about five codes of the 31 are spare.
 
@@ -44,7 +45,7 @@ Step source oscillated
 The step source's OTA drives MP0 with a 1 pF Miller capacitor. MP0 runs at
 2 uA, so the right-half-plane zero gm0 / C_c sat near 6 MHz, below the 24 MHz
 loop crossover, and the loop oscillated as soon as STEP switched (FB fell to
-0.35 V and the step reached 16 uA). A 50 kOhm rhigh in series with C_c moves
+0.35 V and the step reached 16 uA). A 55 kOhm rhigh in series with C_c moves
 the zero into the left half plane, and the OTA tail was cut from 10 uA to
 5 uA. The step is now 2.0 uA and clean.
 
@@ -63,13 +64,13 @@ Flatness of the large diode
 ---------------------------
 
 The flatness at the best code missed the 0.8 dB row with the 2.0 pF diode
-(0.94 dB with R_eq at 4.1 kOhm, and 1.50 dB at code 31 with R_eq at
-3.3 kOhm, whose null lay beyond the bank). The response drooped about 1 dB
+(0.94 dB with R_eq at l = 2.9 um, and 1.50 dB at code 31 with R_eq at
+l = 2.3 um, whose null lay beyond the bank). The response drooped about 1 dB
 between 10 and 40 MHz. Attempts, in order:
 
 1. Cascode M4 with the bleed at X (above): bandwidth 33 to 103 MHz, droop
    1.2 to 1.1 dB.
-2. R_f raised from 40 to 100 kOhm, since its loading of N1 grows with A2:
+2. R_f raised from about 47 to 117 kOhm, since its loading of N1 grows with A2:
    droop 1.14 to 1.08 dB.
 3. M3 at L = 0.2 and 0.26 um and twice the width, for lower gds: droop 1.08
    to 1.07 dB.
@@ -86,7 +87,8 @@ R_in returns to V_B, the gate of the replica diode, which has about 1.6 kOhm
 of its own. With only 1 pF on V_B that impedance changes between 1 and
 50 MHz, so the input pole is not quite a single pole and no C_eq cancels it.
 With an ideal bank the best flatness for the large diode was 0.76 dB.
-10 pF on V_B brought it to 0.44 dB.
+10 pF on V_B brought it to 0.44 dB. (Resistor values here and below are the
+kit model's at 27 C.)
 
 Bank too narrow for both diodes
 -------------------------------
@@ -108,7 +110,7 @@ contributions from .noise put the 20 uA reference chains on top: the PMOS
 reference diodes and NMOS mirrors in the input stage and the equalizer, and
 the bias cell's output devices. The bleeds copy that current 35 and 27 times
 into D1 and X, and the sink copies it 32 times into SRC. Each reference now
-reaches its mirror gates through 100 kOhm of rhigh with 5 pF to VDDA (2 pF to
+reaches its mirror gates through about 110 kOhm of rhigh with 5 pF to VDDA (2 pF to
 VSSA at the sink gate), which filters it above about 0.3 MHz. The noise fell
 to 28 nA at tt and 105 C. The price is a settling time constant of about
 0.5 us on those gates after power-up.

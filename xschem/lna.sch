@@ -100,7 +100,7 @@ T {0.5 pF on the cascode gate} 1540 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 570 0 0 {name=l55 lab=VCAS}
 C {lab_pin.sym} 1500 630 0 0 {name=l56 lab=VSSA}
 C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=RPB w=0.5e-6 l=33.7e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {100 kOhm with CPB filters the reference noise above 0.3 MHz before the bleed mirrors it up} 40 940 0 0 0.2 0.2 {}
+T {110 kOhm with CPB filters the reference noise above 0.3 MHz before the bleed mirrors it up} 40 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 870 0 0 {name=lf1 lab=VPBD}
 C {lab_pin.sym} 0 930 0 0 {name=lf2 lab=VPB}
 C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CPB model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}

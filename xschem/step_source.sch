@@ -94,7 +94,7 @@ C {lab_pin.sym} 2120 330 0 1 {name=l54 lab=GATE}
 C {lab_pin.sym} 2120 270 0 1 {name=l55 lab=VDDA}
 C {lab_pin.sym} 2120 300 0 1 {name=l56 lab=VDDA}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=Rref w=0.5e-6 l=101.4e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {R_ref 300 kOhm, rhigh so I_step R_in is a ratio times VREF} 40 640 0 0 0.2 0.2 {}
+T {R_ref 330 kOhm (1.8 uA), rhigh so I_step R_in is a ratio times VREF} 40 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l57 lab=FB}
 C {lab_pin.sym} 0 630 0 0 {name=l58 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CC model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
@@ -102,7 +102,7 @@ T {Miller, 1 pF} 340 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 570 0 0 {name=l59 lab=GATE}
 C {lab_pin.sym} 300 630 0 0 {name=l60 lab=CZ}
 C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=RZ w=0.5e-6 l=17e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {50 kOhm, about 2/gm of MP0, moves the Miller zero into the left half plane} 640 640 0 0 0.2 0.2 {}
+T {55 kOhm, about 2/gm of MP0, moves the Miller zero into the left half plane} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=l93 lab=CZ}
 C {lab_pin.sym} 600 630 0 0 {name=l94 lab=FB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
