@@ -47,7 +47,7 @@ The step source's OTA drives MP0 with a 1 pF Miller capacitor. MP0 runs at
 loop crossover, and the loop oscillated as soon as STEP switched (FB fell to
 0.35 V and the step reached 16 uA). A 55 kOhm rhigh in series with C_c moves
 the zero into the left half plane, and the OTA tail was cut from 10 uA to
-5 uA. The step is now 2.0 uA and clean.
+5 uA. The step is now about 1.8 uA (VREF over the 330 kOhm that R_ref shows in the kit model) and clean.
 
 Operating point of the whole channel
 ------------------------------------
