@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias lna eq ceq_bank buffer step_source sampler preamp latch
+CELLS := bias lna eq level ceq_bank buffer step_source sampler preamp latch
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
@@ -13,8 +13,11 @@ all: netlist rtl
 # Everything CI runs: unit tests of the logic and measurements, then the sign-off
 test: all test-rtl test-cosim test-tcl signoff
 
-signoff: all
-	signoff run signoff/receiver.toml
+# Every configuration in signoff/, the drawn blocks first; a failed one fails the target after the rest ran
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Calibrate at typical with the large diode, print the code and figures, plot the response
 demo: all
@@ -22,9 +25,59 @@ demo: all
 	signoff sim signoff/receiver.toml receiver --corner tt --at cpd=2e-12 --out build/demo
 	tclsh tcl/plot_response.tcl build/demo doc/response_tt.png
 
-# Recorded outside CI: the decisions must not change at a ten times tighter tolerance
-reltol-check: all
-	signoff sim signoff/receiver.toml decide --corner tt -D reltol=1e-5 --out build/reltol
+# Recorded outside CI: the decisions must not change at a ten times tighter tolerance and a
+# quarter of the time step
+reltol-check: all layout
+	MAX_STEP=0.05n signoff sim signoff/receiver.toml decide --corner tt -D reltol=1e-5 --out build/reltol
+
+# Recorded outside CI: block benches, receiver and thd at the crossings in bench/crossings.toml,
+# and the receiver under mismatch. A failed run is kept and shows as "no value" in the table,
+# and the target fails after writing it.
+
+CROSSINGS := fast_hot_low_supply slow_hot_low_supply slow_bcs_cold_low_supply fast_wcs_cold_high_supply
+CROSSING_BLOCKS := comparator buffer_loop bias_startup step_loop
+DIODES := cpd=5.2e-13 cpd=2e-12
+
+.PHONY: crossings mismatch diode-scan
+
+, := ,
+space := $(subst ,, )
+# crossing_sim CORNER, GROUP, BENCHES, OPTIONS: one signoff sim with its log beside its runs
+crossing_sim = signoff sim bench/crossings.toml $(3) --corner $(1) --samples 0 $(4) -j 2 \
+  --out build/crossings/$(1)-$(2) > build/crossings/$(1)-$(2).log 2>&1 \
+  || echo "signoff sim exited with $$?" >> build/crossings/$(1)-$(2).log
+
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  $(call crossing_sim,$$corner,blocks,$(CROSSING_BLOCKS),); \
+	  $(call crossing_sim,$$corner,receiver,receiver,--at cpd=5.2e-13$(,)2e-12); \
+	  $(call crossing_sim,$$corner,thd,thd,--at cpd=2e-12); \
+	done
+	tclsh tcl/figure_table.tcl crossings "make crossings" build/crossings "$(CROSSINGS)" \
+	  "$(CROSSING_BLOCKS) $(addprefix receiver:,$(DIODES)) thd:cpd=2e-12" > doc/crossings.rst
+
+# Recorded outside CI: calibration at tt with each diode scaled over one code step (6.5 %) in ten steps
+SCAN_CPD := $(shell tclsh tcl/diode_scan.tcl 5.2e-13 2e-12)
+
+diode-scan: all layout
+	rm -rf build/diode_scan
+	mkdir -p build/diode_scan
+	signoff sim signoff/receiver.toml receiver --corner tt --at cpd=$(subst $(space),$(,),$(SCAN_CPD)) -j 4 \
+	  --out build/diode_scan/runs > build/diode_scan/signoff.log 2>&1 \
+	  || echo "signoff sim exited with $$?" >> build/diode_scan/signoff.log
+	tclsh tcl/figure_table.tcl scan "make diode-scan" build/diode_scan/runs tt receiver cpd \
+	  "$(SCAN_CPD)" "code best_code code_error_lsb flatness_db" > doc/diode_scan.rst
+
+mismatch: all
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	signoff sim signoff/receiver.toml receiver --corner tt --samples 10 --at cpd=5.2e-13,2e-12 -j 2 \
+	  --out build/mismatch/runs > build/mismatch/signoff.log 2>&1 \
+	  || echo "signoff sim exited with $$?" >> build/mismatch/signoff.log
+	tclsh tcl/figure_table.tcl mismatch "make mismatch" build/mismatch/runs tt 10 \
+	  "$(addprefix receiver:,$(DIODES))" "code best_code code_error_lsb flatness_db" > doc/mismatch.rst
 
 netlist: $(NETLISTS)
 
@@ -70,7 +123,48 @@ test-cosim: build/rtl/cal_seq.vvp
 	      ngspice -n -b -D comp_level=$$level $(abspath tests/cosim/cal_seq_smoke.spice) \
 	      > ngspice.log 2>&1 ) || exit 1; \
 	done
-	tclsh tests/cosim/check_smoke.tcl $(COSIM_DIR)/comp_1 31 $(COSIM_DIR)/comp_0 1
+	tclsh tests/cosim/check_smoke.tcl $(COSIM_DIR)/comp_1 31 $(COSIM_DIR)/comp_0 0
 
 test-tcl:
 	tclsh tcl/tests/all.tcl
+
+# Layouts: one Magic script a block writes build/layout/CELL.gds, and a picture of it for the docs
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+.PHONY: layout pictures
+
+layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
+
+# The receiver simulates each drawn block from Magic's extraction with its fingers joined,
+# which keeps every net and capacitor and halves the device count of the channel.
+MERGED := $(patsubst %,build/merged/%.spice,$(LAYOUTS))
+
+layout: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds tcl/merge_fingers.tcl
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	tclsh tcl/merge_fingers.tcl build/extracted/$*.spice > $@
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@: see $(@D)/$*.log"; exit 1; }
+
+# The picture needs a Python with KLayout's module.
+PYTHON_EXE ?= python3
+
+pictures: $(patsubst %,doc/layout_%.png,$(LAYOUTS))
+
+doc/layout_%.png: build/layout/%.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
+
+# The input stage is nearly square, so a narrower picture keeps its file small.
+doc/layout_lna.png: build/layout/lna.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1100
+
+# The equalizer too: at the default width its picture is about 480 kB.
+doc/layout_eq.png: build/layout/eq.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 1000

@@ -4,7 +4,7 @@
 Vdd VDDA 0 PWL(0 0 1u {vdd})
 Vss VSSA 0 0
 
-Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE bias
+Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL bias
 
 * receiving diodes, the one on IBLNA through a current probe
 Vprobe IBLNA LNADIODE 0
@@ -13,6 +13,7 @@ XDEQ IBEQ IBEQ VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDBUF IBBUF IBBUF VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDSTEP IBSTEP IBSTEP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDPRE IBPRE IBPRE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDLVL IBLVL IBLVL VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 .control
 save time i(Vprobe) i(Vdd)

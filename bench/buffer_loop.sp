@@ -4,14 +4,15 @@ Vdd VDDA 0 {vdd}
 Vss VSSA 0 0
 
 * bias as in the channel, spare outputs into diodes
-Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE bias
+Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL bias
 XDLNA IBLNA IBLNA VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDEQ IBEQ IBEQ VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDSTEP IBSTEP IBSTEP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDPRE IBPRE IBPRE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDLVL IBLVL IBLVL VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 
-* equalizer output level through its output resistance
-Vin SRC VSSA 0.95
+* equalizer output level, held at 3/4 of VDDA by the level servo, through its output resistance
+Vin SRC VSSA {0.76 * vdd}
 XRS SRC INP VSSA rppd w=2u l=6.4u m=1 b=0
 
 * buffer on its own supply probe

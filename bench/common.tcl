@@ -11,11 +11,16 @@ proc need_env {name} {
 }
 
 set rundir [need_env SIGNOFF_DIR]
+
+# Largest time step of the calibration transients. Against 0.1 ns it moves a held tail by
+# about 2 % (12 uV of 700 uV at tt), far below the comparator's offset; make reltol-check
+# repeats the decisions at 0.05 ns and reltol 1e-5.
+set max_step [expr {[info exists ::env(MAX_STEP)] ? $::env(MAX_STEP) : "0.2n"}]
 set cpd [need_env SIGNOFF_CPD]
 set vddd [need_env SIGNOFF_VDDD]
 
 # Deck head: kit models, cells, channel and the bench parts around it
-proc deck_head {title} {
+proc deck_head {title {supply "{vdd}"}} {
     global root cpd vddd
     set text "* $title\n"
     append text ".include [need_env SIGNOFF_HEADER]\n"
@@ -24,9 +29,10 @@ proc deck_head {title} {
     append text ".include $root/bench/photodiode.spice\n"
     append text ".param vddd=$vddd cpd=$cpd\n"
     # The held sample and storage capacitors float with every switch open, so each node
-    # gets 1 TOhm to ground; without it the operating point falls back to a transient
-    append text ".options rshunt=1e12\n"
-    append text "vdda vdda 0 {vdd}\n"
+    # gets 100 GOhm to ground; without it the operating point falls back to a transient.
+    # 1 TOhm was too weak once the level servo's 60 nA nodes joined at slow_cold.
+    append text ".options rshunt=1e11\n"
+    append text "vdda vdda 0 $supply\n"
     append text "vssa vssa 0 0\n"
 
     # VREF from the microcontroller, behind its own output resistance
@@ -42,7 +48,7 @@ proc deck_head {title} {
 proc channel {} {
     set thermo {}
     for {set k 0} {$k < 31} {incr k} { lappend thermo t$k }
-    return "xrx in out vref cal_on az step er lr ef lf sela selb join latch [join $thermo] comp vdda vssa rx_channel\n"
+    return "xrx in out vref cal_on az step er lr ef lf sela selb join latch [join $thermo] comp rst_n vdda vssa rx_channel\n"
 }
 
 # Photodiode: iph is its DC photocurrent, light carries the signal (1 V per uA)
@@ -59,9 +65,14 @@ proc static_code {} {
     return $text
 }
 
+# Reset released, for the benches that run no sequencer
+proc reset_released {} {
+    return "vrst rstsrc 0 {vddd}\nrrst rstsrc rst_n 300\n"
+}
+
 # Held-low controls for the benches that leave calibration idle
 proc idle_controls {} {
-    set text ""
+    set text [reset_released]
     foreach name {cal_on az step er lr ef lf sela selb join latch} {
         append text "v$name ${name}src 0 0\nr$name ${name}src $name 300\n"
     }
@@ -102,23 +113,24 @@ proc figure {name number} {
     puts "$name = [format %.6g $number]"
 }
 
-# The 32-code .ac sweep: returns a dict with the flatness and gain of every code
-proc sweep_codes {title} {
+# .ac runs of the channel at the given codes: returns a dict with the flatness and gain of each
+proc run_codes {title name codes {celsius ""}} {
     global rundir
     set text [deck_head $title]
+    if {$celsius ne ""} { append text ".options temp=$celsius\n" }
     append text [channel] [diode] [idle_controls] [static_code]
     append text ".param code=16\nvlight light 0 dc 0 ac 1\n"
     append text ".control\n"
-    for {set code 0} {$code < 32} {incr code} {
+    foreach code $codes {
         append text "alterparam code = $code\nreset\nac dec 40 100k 1g\n"
-        append text "let mag = abs(v(out)) * 1e6\nwrdata $rundir/ac_$code.txt mag\n"
+        append text "let mag = abs(v(out)) * 1e6\nwrdata $rundir/ac_$name$code.txt mag\n"
     }
     append text ".endc\n"
-    run_deck sweep $text
+    run_deck $name $text
 
     set result [dict create]
-    for {set code 0} {$code < 32} {incr code} {
-        lassign [measure::read_columns [file join $rundir ac_$code.txt]] freqs mags
+    foreach code $codes {
+        lassign [measure::read_columns [file join $rundir ac_$name$code.txt]] freqs mags
         dict set result $code flat [measure::flatness_db $freqs $mags 10e6 200e3 40e6]
         dict set result $code zt [measure::gain_db_at $freqs $mags 10e6]
         dict set result $code freqs $freqs
@@ -127,10 +139,31 @@ proc sweep_codes {title} {
     return $result
 }
 
+# All 32 codes
+proc sweep_codes {title} {
+    set codes {}
+    for {set code 0} {$code < 32} {incr code} { lappend codes $code }
+    return [run_codes $title sweep $codes]
+}
+
+# The flattest code in two passes, every fourth code and then those around the best,
+# plus any codes that the bench needs anyway
+proc search_codes {title {extra {}} {celsius ""}} {
+    set tag [expr {$celsius eq "" ? "" : "_$celsius"}]
+    set codes [lsort -integer -unique [concat [measure::coarse_codes 31] $extra]]
+    set result [run_codes "$title, coarse pass" search_coarse$tag $codes $celsius]
+    set fine [measure::refine_codes [best_of $result] 31 $codes]
+    if {[llength $fine] > 0} {
+        set result [dict merge $result [run_codes "$title, fine pass" search_fine$tag $fine $celsius]]
+    }
+    return $result
+}
+
+# Flattest of the codes that were run, the lower code on a tie
 proc best_of {sweep} {
-    set flats {}
-    for {set code 0} {$code < 32} {incr code} { lappend flats [dict get $sweep $code flat] }
-    return [measure::best_code $flats]
+    set codes [lsort -integer [dict keys $sweep]]
+    set flats [lmap code $codes {dict get $sweep $code flat}]
+    return [lindex $codes [measure::best_code $flats]]
 }
 
 # A registered control as a PWL source: high over the given [first, last) clock cycles
@@ -147,20 +180,97 @@ proc control_pwl {name intervals {period 50e-9}} {
     return "v$name ${name}src 0 pwl($points)\nr$name ${name}src $name 300\n"
 }
 
-# One decision at a held code: power-up, auto-zero and one trial, as the sequencer runs them
-proc trial_controls {} {
-    set base 11
-    set text ""
-    append text [control_pwl cal_on [list [list 1 [expr {$base + 14}]]]]
+# Power-up, auto-zero and step-and-compare trials as the sequencer runs them, one every 13
+# cycles; returns the controls and, for each trial, the time of its LATCH edge
+proc trial_controls {{trials 1}} {
+    set first 11
+    set text [reset_released]
+    set last [expr {$first + 13 * $trials}]
+    append text [control_pwl cal_on [list [list 1 [expr {$last + 1}]]]]
     append text [control_pwl az {{7 11}}]
-    append text [control_pwl step [list [list [expr {$base + 2}] [expr {$base + 7}]]]]
-    append text [control_pwl er [list [list [expr {$base + 2}] [expr {$base + 3}]]]]
-    append text [control_pwl lr [list [list [expr {$base + 3}] [expr {$base + 6}]]]]
-    append text [control_pwl ef [list [list [expr {$base + 7}] [expr {$base + 8}]]]]
-    append text [control_pwl lf [list [list [expr {$base + 8}] [expr {$base + 11}]]]]
-    append text [control_pwl sela [list [list [expr {$base + 2}] [expr {$base + 11}]]]]
-    append text [control_pwl selb [list [list [expr {$base + 2}] [expr {$base + 11}]]]]
-    append text [control_pwl join [list [list [expr {$base + 11}] [expr {$base + 13}]]]]
-    append text [control_pwl latch [list [list [expr {$base + 12}] [expr {$base + 13}]]]]
-    return [list $text [expr {($base + 13) * 50e-9}]]
+    foreach {name from to} {step 2 7 er 2 3 lr 3 6 ef 7 8 lf 8 11 sela 2 11 selb 2 11 join 11 13 latch 12 13} {
+        set intervals {}
+        for {set trial 0} {$trial < $trials} {incr trial} {
+            set base [expr {$first + 13 * $trial}]
+            lappend intervals [list [expr {$base + $from}] [expr {$base + $to}]]
+        }
+        append text [control_pwl $name $intervals]
+    }
+    set decided {}
+    for {set trial 1} {$trial <= $trials} {incr trial} {
+        lappend decided [expr {($first + 13 * $trial) * 50e-9}]
+    }
+    return [list $text $decided]
+}
+
+# A MOS instance of a cell by its gate and its two channel nets, from the supplied netlist, so
+# that probes also find a finger of an extracted layout, where devices are renumbered
+proc find_mos {cell gate ends} {
+    set handle [open [need_env SIGNOFF_NETLIST]]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} { set inside 1; continue }
+        if {!$inside} { continue }
+        if {[regexp -nocase {^\s*\.ends} $line]} { break }
+        if {[regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_[np]mos\s} $line -> name drain g source]
+                && [string equal -nocase $g $gate]
+                && [lsort [string tolower [list $drain $source]]] eq [lsort [string tolower $ends]]} {
+            return [string tolower $name]
+        }
+    }
+    error "no MOS with gate $gate between $ends in $cell"
+}
+
+# ngspice lines that echo a device's saturation margin, |vds| - vdss, as NAME = value
+proc mos_margin {name path} {
+    set probe "@n.$path.nsg13_lv_nmos"
+    return "let margin = abs($probe\[vds\]) - $probe\[vdss\]\necho \"$name = \$&margin\"\n"
+}
+
+# Calibration with the sequencer in the loop, from reset release to the code it holds.
+# With a supply ramp the run starts from all nodes at zero.
+proc calibrate {title release stop {supply "{vdd}"}} {
+    global root rundir vddd
+    set vvp [file join $root build rtl cal_seq.vvp]
+    if {![file exists $vvp]} { error "$vvp is missing: run make rtl" }
+    file delete [file join $rundir cal_seq.vvp]
+    file link -symbolic [file join $rundir cal_seq.vvp] $vvp
+
+    set period 50e-9
+    set text [deck_head $title $supply]
+    append text [channel] [diode]
+    append text ".include $root/spice/cal_seq_ctl.spice\n"
+    append text "vlight light 0 0\n"
+    append text "vclk clksrc 0 pulse(0 {vddd} 0 200p 200p [expr {$period / 2 - 200e-12}] $period)\nrclk clksrc clk 200\n"
+    append text "vrst rstsrc 0 pwl(0 0 $release 0 [expr {$release + 200e-12}] {vddd})\nrrst rstsrc rst_n 300\n"
+    append text "vcalen cal_en 0 {vddd}\n"
+    for {set bit 0} {$bit < 5} {incr bit} { append text "vci$bit code_in$bit 0 0\n" }
+    set thermo {}
+    for {set k 0} {$k < 31} {incr k} { lappend thermo t$k }
+    append text "xseq clk rst_n cal_en code_in0 code_in1 code_in2 code_in3 code_in4 comp cal_on az step er lr ef lf sela selb join latch [join $thermo] code0 code1 code2 code3 code4 cal_done cal_seq_ctl\n"
+    append text ".control\n"
+    append text "save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(out) v(step) v(comp) v(latch) v(xrx.src) v(xrx.xeq.sk) i(vdda) v(xrx.p) v(xrx.m)\n"
+    append text "tran 0.1n $stop 0 $::max_step[expr {$supply eq "{vdd}" ? "" : " uic"}]\n"
+    append text "wrdata $rundir/done.txt v(rst_n) v(cal_done)\n"
+    append text "wrdata $rundir/out.txt v(out) v(step) v(comp) v(latch)\n"
+    for {set bit 0} {$bit < 5} {incr bit} { append text "meas tran code_bit$bit find v(code$bit) at=[expr {$stop - 1e-9}]\n" }
+    append text "meas tran idd_idle avg i(vdda) from=[expr {$stop - 200e-9}] to=$stop\n"
+    append text "meas tran src_min min v(xrx.src) from=$release to=$stop\n"
+    append text "meas tran sink_drain_min min v(xrx.xeq.sk) from=$release to=$stop\n"
+    append text ".endc\n"
+    set output [run_deck calibration $text]
+
+    set code 0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {[value $output code_bit$bit] > $vddd / 2} { incr code [expr {1 << $bit}] }
+    }
+    lassign [measure::read_columns [file join $rundir done.txt]] time reset - done
+    dict set result code $code
+    dict set result cal_time [measure::cal_time $time $reset $done [expr {$vddd / 2}]]
+    foreach name {idd_idle src_min sink_drain_min} {
+        dict set result $name [value $output $name]
+    }
+    return $result
 }

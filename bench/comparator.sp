@@ -15,12 +15,12 @@ XMB1 nbias nbias vdda vdda sg13_lv_pmos w=8u l=1u ng=1 m=1
 XMB2 ib nbias vdda vdda sg13_lv_pmos w=8u l=1u ng=1 m=1
 XRB nbias 0 0 rhigh w=0.5u l=11u m=1 b=0
 
-* buffer output model, 20 mV step with tail x(k)
+* buffer output model at the level that the servo sets, 20 mV step with tail x(k)
 * The tail lands 30 ns after each edge, after the early hold and before the late one,
 * so the joined difference P - M equals x(k) exactly.
 Vstep nstep 0 pulse(0 1 {t0+50n} 2n 2n 248n {period})
 Vtail ntail 0 pulse(0 1 {t0+80n} 5n 5n 245n {period})
-Bsrc nsrc 0 v = 0.95 + 0.02*v(nstep) + (xfirst + xstep*floor(max(time-t0, 0)/period))*v(ntail)
+Bsrc nsrc 0 v = 0.76 * {vdd} + 0.02*v(nstep) + (xfirst + xstep*floor(max(time-t0, 0)/period))*v(ntail)
 Rsrc nsrc out 50
 XCADC out 0 cap_cmim w=36.5u l=36.5u m=1
 

@@ -1,11 +1,12 @@
-# The sweep's best code, then one step-and-compare trial two codes either side of it
+# The flattest code, then one step-and-compare trial two codes either side of it
 source [file join [file dirname [info script]] common.tcl]
 
-set sweep [sweep_codes "code sweep, cpd $cpd"]
+set sweep [search_codes "code search, cpd $cpd"]
 set best [best_of $sweep]
 figure best_code $best
 
 lassign [trial_controls] controls decided
+set decided [lindex $decided 0]
 set correct 0
 foreach {offset expected} {-2 1 2 0} {
     set code [expr {min(31, max(0, $best + $offset))}]
@@ -13,7 +14,7 @@ foreach {offset expected} {-2 1 2 0} {
     append text [channel] [diode] [static_code] $controls
     append text ".param code=$code\nvlight light 0 0\n"
     append text ".control\nsave v(comp) v(xrx.p) v(xrx.m) v(out)\n"
-    append text "tran 0.1n [expr {$decided + 20e-9}]\n"
+    append text "tran 0.1n [expr {$decided + 20e-9}] 0 $max_step\n"
     append text "meas tran comp_level find v(comp) at=[expr {$decided - 1e-9}]\n"
     append text "let joined = v(xrx.p) - v(xrx.m)\n"
     append text "meas tran held find joined at=[expr {$decided - 60e-9}]\n"

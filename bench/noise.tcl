@@ -1,7 +1,7 @@
-# Input-referred noise at the sweep's best code (.noise), and the output noise that the decision sees
+# Input-referred noise at the flattest code (.noise), and the output noise that the decision sees
 source [file join [file dirname [info script]] common.tcl]
 
-set sweep [sweep_codes "code sweep, cpd $cpd"]
+set sweep [search_codes "code search, cpd $cpd"]
 set best [best_of $sweep]
 
 set text [deck_head "noise at code $best, cpd $cpd"]

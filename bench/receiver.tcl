@@ -1,49 +1,16 @@
 # Calibration from reset release with the sequencer in the loop, then the channel at the code it chose
 source [file join [file dirname [info script]] common.tcl]
 
-set vvp [file join $root build rtl cal_seq.vvp]
-if {![file exists $vvp]} { error "$vvp is missing: run make rtl" }
-file delete [file join $rundir cal_seq.vvp]
-file link -symbolic [file join $rundir cal_seq.vvp] $vvp
-
 set period 50e-9
-set release 200e-9
-set stop 5.5e-6
+# Released a quarter period after a rising clock edge, away from both edges
+set release 212.5e-9
+set calibration [calibrate "calibration from reset release, cpd $cpd" $release 5.5e-6]
+set code [dict get $calibration code]
+set cal_time [dict get $calibration cal_time]
+set power [expr {-[dict get $calibration idd_idle] * $env(SIGNOFF_VDD) * 1e3}]
 
-# Calibration transient
-set text [deck_head "calibration from reset release, cpd $cpd"]
-append text [channel] [diode]
-append text ".include $root/spice/cal_seq_ctl.spice\n"
-append text "vlight light 0 0\n"
-append text "vclk clksrc 0 pulse(0 {vddd} 0 200p 200p [expr {$period / 2 - 200e-12}] $period)\nrclk clksrc clk 200\n"
-append text "vrst rstsrc 0 pwl(0 0 $release 0 [expr {$release + 200e-12}] {vddd})\nrrst rstsrc rst_n 300\n"
-append text "vcalen cal_en 0 {vddd}\n"
-for {set bit 0} {$bit < 5} {incr bit} { append text "vci$bit code_in$bit 0 0\n" }
-set thermo {}
-for {set k 0} {$k < 31} {incr k} { lappend thermo t$k }
-append text "xseq clk rst_n cal_en code_in0 code_in1 code_in2 code_in3 code_in4 comp cal_on az step er lr ef lf sela selb join latch [join $thermo] code0 code1 code2 code3 code4 cal_done cal_seq_ctl\n"
-append text ".control\n"
-append text "save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(out) v(step) v(comp) v(latch) v(xrx.src) v(xrx.xeq.sk) i(vdda) v(xrx.p) v(xrx.m)\n"
-append text "tran 0.1n $stop\n"
-append text "wrdata $rundir/done.txt v(rst_n) v(cal_done)\n"
-append text "wrdata $rundir/out.txt v(out) v(step) v(comp) v(latch)\n"
-for {set bit 0} {$bit < 5} {incr bit} { append text "meas tran code_bit$bit find v(code$bit) at=[expr {$stop - 1e-9}]\n" }
-append text "meas tran idd_idle avg i(vdda) from=[expr {$stop - 200e-9}] to=$stop\n"
-append text "meas tran src_min min v(xrx.src) from=$release to=$stop\n"
-append text "meas tran sink_drain_min min v(xrx.xeq.sk) from=$release to=$stop\n"
-append text ".endc\n"
-set output [run_deck calibration $text]
-
-set code 0
-for {set bit 0} {$bit < 5} {incr bit} {
-    if {[value $output code_bit$bit] > $vddd / 2} { incr code [expr {1 << $bit}] }
-}
-lassign [measure::read_columns [file join $rundir done.txt]] time reset - done
-set cal_time [measure::cal_time $time $reset $done [expr {$vddd / 2}]]
-set power [expr {-[value $output idd_idle] * $env(SIGNOFF_VDD) * 1e3}]
-
-# The same channel over all 32 codes
-set sweep [sweep_codes "code sweep after calibration, cpd $cpd"]
+# The flattest code of the same channel
+set sweep [search_codes "code search after calibration, cpd $cpd" [list 16 $code]]
 set best [best_of $sweep]
 set freqs [dict get $sweep $code freqs]
 set mags [dict get $sweep $code mags]
@@ -57,5 +24,78 @@ figure flatness_uncal_db [dict get $sweep 16 flat]
 figure zt_10meg_dbohm [dict get $sweep $code zt]
 figure bw_mhz [expr {[measure::bandwidth $freqs $mags 10e6] / 1e6}]
 figure power_mw $power
-figure src_min_v [value $output src_min]
-figure sink_drain_min_v [value $output sink_drain_min]
+figure src_min_v [dict get $calibration src_min]
+figure sink_drain_min_v [dict get $calibration sink_drain_min]
+
+# Levels at the calibrated code, in the dark with its output noise, and with 2 uA of average light
+set text [deck_head "levels, noise and light at code $code, cpd $cpd"]
+append text [channel] [diode {{iph}}] [idle_controls] [static_code]
+append text ".param code=$code iph=0\nvlight light 0 dc 0 ac 1\n.control\n"
+append text "noise v(out) vlight dec 40 1k 1g\nsetplot noise1\nwrdata $rundir/onoise.txt onoise_spectrum\n"
+set devices [list pair_m1 xbuf.[find_mos buffer INP {A TAIL}] pair_m2 xbuf.[find_mos buffer INN {D2 TAIL}] \
+    sink xeq.[find_mos eq VNS {SK VSSA}] sink_cascode xeq.[find_mos eq VCS {SRC SK}]]
+foreach {state current} {dark 0 light 2e-6} {
+    append text "alterparam iph = $current\nreset\nop\n"
+    foreach {name device} $devices {
+        append text [mos_margin ${state}_${name}_margin xrx.$device]
+    }
+    append text "ac dec 40 100k 1g\nlet mag = abs(v(out)) * 1e6\nwrdata $rundir/ac_$state.txt mag\n"
+}
+append text ".endc\n"
+set output [run_deck levels $text]
+
+proc margin {output state names} {
+    return [tcl::mathfunc::min {*}[lmap name $names {value $output ${state}_${name}_margin}]]
+}
+lassign [measure::read_columns [file join $rundir ac_light.txt]] freqs mags
+figure n2_headroom_v [margin $output dark {pair_m1 pair_m2}]
+figure sink_margin_v [margin $output dark {sink sink_cascode}]
+figure sink_margin_light_v [margin $output light {sink sink_cascode}]
+figure flatness_light_db [measure::flatness_db $freqs $mags 10e6 200e3 40e6]
+figure zt_light_dbohm [measure::gain_db_at $freqs $mags 10e6]
+
+# One code's tail at the decision: two step-and-compare trials as the sequencer runs them,
+# at the calibrated code and then at the next, each read as P - M after JOIN. The one cell
+# that differs switches between the trials.
+set neighbour [expr {$code < 31 ? $code + 1 : $code - 1}]
+set cell [expr {min($code, $neighbour)}]
+lassign [trial_controls 2] controls decided
+set switch [expr {[lindex $decided 0] + 0.3e-9}]
+set low [expr {$code > $cell ? "{vddd}" : 0}]
+set high [expr {$neighbour > $cell ? "{vddd}" : 0}]
+set codes [string map [list "vt$cell t${cell}src 0 {code > $cell ? vddd : 0}" \
+    "vt$cell t${cell}src 0 pwl(0 $low $switch $low [expr {$switch + 200e-12}] $high)"] [static_code]]
+if {$codes eq [static_code]} { error "the switching cell T$cell was not found among the code sources" }
+set text [deck_head "trials at codes $code and $neighbour, cpd $cpd"]
+append text [channel] [diode] $codes $controls
+append text ".param code=$code\nvlight light 0 0\n.control\nsave v(xrx.p) v(xrx.m)\n"
+append text "tran 0.1n [expr {[lindex $decided 1] - 50e-9}] 0 $max_step\nlet joined = v(xrx.p) - v(xrx.m)\n"
+foreach trial {0 1} {
+    append text "meas tran held_$trial find joined at=[expr {[lindex $decided $trial] - 60e-9}]\n"
+}
+append text ".endc\n"
+set output [run_deck tails $text]
+set tail [expr {abs([value $output held_1] - [value $output held_0])}]
+
+# Estimate from .noise of P - M for bits 1 and 0: two trials 11 cycles apart, each with its four
+# holds weighted as JOIN shares them, every hold a first-order RC of about 6 ns ending 15 ns
+# (early) or 200 ns (late) after its edge. Noise common to holds close in time cancels here as
+# in the circuit. To that come kT/C of the eight 1 pF holds and the auto-zeroed preamplifier
+# (85 uV rms at 27 C from its own .noise, sampled twice).
+set hold_tau 6e-9
+set holds {}
+foreach start [list 0 [expr {11 * $period}]] {
+    set fall [expr {$start + 5 * $period}]
+    lappend holds [list [expr {$start + 200e-9}] 0.25 $hold_tau] [list [expr {$fall + 15e-9}] 0.25 $hold_tau]
+    lappend holds [list [expr {$start + 15e-9}] -0.25 $hold_tau] [list [expr {$fall + 200e-9}] -0.25 $hold_tau]
+}
+lassign [measure::read_columns [file join $rundir onoise.txt]] freqs density
+set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
+set channel [measure::held_noise $freqs $density $holds 1e3 1e9 10000]
+set ktc [expr {1.380649e-23 * $kelvin / 1e-12 / 2.0}]
+set preamp [expr {85e-6 * sqrt($kelvin / 300.15)}]
+set sigma [expr {sqrt($channel ** 2 + $ktc + 2.0 * $preamp ** 2)}]
+figure tail_one_code_uv [expr {$tail * 1e6}]
+figure decision_channel_noise_uv [expr {$channel * 1e6}]
+figure decision_noise_uv [expr {$sigma * 1e6}]
+figure decision_margin [expr {$tail / (150e-6 + 3.0 * $sigma)}]

@@ -1,9 +1,10 @@
-# 32-code .ac sweep at the corner: best code and its flatness
+# Flattest of the 32 codes at the corner and its flatness. The two-pass search can only
+# miss the flattest code by reporting a worse one, so the row is judged on the safe side.
 source [file join [file dirname [info script]] common.tcl]
 
-set sweep [sweep_codes "code sweep, cpd $cpd"]
+set sweep [search_codes "code search, cpd $cpd"]
 set best [best_of $sweep]
-for {set code 0} {$code < 32} {incr code} {
+foreach code [lsort -integer [dict keys $sweep]] {
     puts [format "code %2d flatness %.3f dB zt %.2f dBOhm" $code [dict get $sweep $code flat] [dict get $sweep $code zt]]
 }
 figure best_code $best

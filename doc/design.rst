@@ -23,16 +23,60 @@ the DC levels. The zero 1/(R_eq C_eq) cancels the input pole when
 C_eq = R_in C_T / R_eq. The class-AB buffer follows at unity gain.
 
 The bias mirrors of the input stage and the equalizer reach their gates
-through about 110 kOhm with 5 pF (2 pF for the sink). Without this filter the bias
+through about 110 kOhm with 5 pF (6 pF for the sink). Without this filter the bias
 noise, copied up to 35 times by the bleeds and the sink, dominated the input
-noise.
+noise. A switch across each filter resistor is closed while RST_N is low, so the
+gates follow their references during power-up and have settled when calibration
+starts. Each block takes RST_N through its own inverters.
+
+Level servo
+-----------
+
+N2 is set by the small difference between M3's current and the equalizer's
+bleed, and both follow the bias current, which spreads by -34 % to +51 % over
+the corners. Left alone, N2 sat at 0.98 V on a 1.08 V supply at slow_cold,
+above the buffer's input range. The level servo (xschem/level.sch) holds N2 at
+3/4 of VDDA. A PMOS pair in weak inversion compares N2, halved by a 0.5 MOhm
+divider, with 3/8 of VDDA, and integrates the difference on 20 pF. Its output
+drives MPT, a trim PMOS beside the fixed bleed MPBL in the equalizer, so the
+fixed bleed carries 16 times the reference and the trim the rest.
+
+The servo's tail is about 60 nA, which puts its loop crossover near 5 kHz
+(level_loop bench), far below the 200 kHz edge of the flatness band. While
+RST_N is low it gets 10 uA more, so it settles within the power-up time, and
+while CAL_ON is high a transmission gate holds its output, so it cannot
+answer the calibration step.
+
+.. list-table:: N2 at rest on the schematic, code 27, 2.0 pF diode
+   :header-rows: 1
+
+   * - Corner
+     - VDDA
+     - N2
+     - Buffer input pair, least V_DS - V_DSAT
+   * - tt
+     - 1.20 V
+     - 0.92 V
+     - 58 mV
+   * - slow_cold
+     - 1.08 V
+     - 0.83 V
+     - 86 mV
+   * - fast_hot
+     - 1.32 V
+     - 1.03 V
+     -
+
+The OTA's own systematic offset keeps N2 about 20 mV above its target.
 
 C_eq bank
 ---------
 
 The bank is C_min = 1.2 pF plus 31 thermometer cells, cell k being
 C_min r^k (r - 1) with r = 1.065, so code k gives C_min r^k, from 1.2 to
-8.5 pF. Each cell's bottom plate goes to VDDA through a PMOS switch behind its
+8.5 pF. The fixed capacitor is drawn 150 fF short of C_min, because the drawn
+bank adds about that much at code 0 (bottom plates of the off cells and the
+SRC strap). Each cell's bottom plate goes to VDDA through a PMOS switch behind its
 own inverter. A thermometer bank stays monotonic under any mismatch. The
 schematic is written by ceq_bank.tcl.
 
@@ -54,7 +98,9 @@ auto-zeroed preamplifier and the StrongARM latch then decide.
 
 The sequencer (rtl/cal_seq.sv) runs a 5-bit successive approximation, with
 one trial for bits 4 to 2 and two trials, on separate capacitor sets, for bits 1
-and 0.
+and 0, and holds the result as it is. The first cut added one code to the
+result, but the search alone lands within one code of the flattest code at
+every corner (doc/failures.rst, "Added code at fast_hot").
 
 .. list-table::
    :header-rows: 1
@@ -77,10 +123,44 @@ and 0.
      - the same with two trials, the first on set A and the second on set B
    * - Finish
      - 2
-     - result plus one (at most 31), CAL_ON low, then CAL_DONE high
+     - the result, CAL_ON low, then CAL_DONE high
 
 That is 99 cycles, 4.95 us at 20 MHz. With CAL_EN low the code follows
 CODE_IN.
+
+Decision noise
+~~~~~~~~~~~~~~
+
+ngspice transients are noiseless, so the noise at the decision is an estimate
+from .noise, made by the receiver bench at the calibrated code. OUT's noise
+spectrum is weighted with the holds of bits 1 and 0: four holds a trial, each
+a first-order RC of about 6 ns ending 15 ns (early) or 200 ns (late) after its
+edge, shared by JOIN with weights of 1/4, over two trials 11 cycles apart.
+Noise that is common to holds close in time cancels in that sum, as it does
+in the circuit, so most of OUT's low-frequency noise drops out. To that come
+kT/C of the eight 1 pF holds and the preamplifier, whose 85 uV rms at 27 C
+(13.6 nV/rtHz over about 26 MHz, from its own .noise) is sampled twice by the
+auto-zero. One code's tail is the change of P - M after JOIN between one trial
+at the calibrated code and one at the next code. The row asks that tail to
+reach the comparator's 150 uV offset limit plus 3 sigma.
+
+.. list-table:: Decision estimate on the schematic
+   :header-rows: 1
+
+   * - Case
+     - One code's tail
+     - Channel noise in P - M
+     - Total sigma
+     - Tail / (150 uV + 3 sigma)
+   * - tt, 0.52 pF diode, code 2
+     - 423 uV
+     - 122 uV
+     - 177 uV
+     - 0.62
+
+With the small diode one code moves P - M by only about 0.4 mV, which is
+comparable to 3 sigma, so a decision one code from the null is not reliable
+on silicon. The large diode gives about twice the tail.
 
 Benches
 -------
@@ -92,25 +172,124 @@ Icarus through d_cosim (spice/cal_seq_ctl.spice), with bridges of 200 ps edges
 and 300 Ohm of output resistance. The measurement procedures are in
 tcl/measure.tcl, with their tests in tcl/tests.
 
+Most benches need the flattest code. Flatness against code is V-shaped, so
+they find it in two passes of .ac runs, every fourth code and then the codes
+within three of the best (15 runs instead of 32, tcl/measure.tcl). The search
+can only miss the flattest code by reporting a worse one, so rows on the best
+flatness are judged on the safe side. Transients of the calibration take at
+most 0.2 ns steps, which moves a held tail by about 2 % against 0.1 ns, and
+``make reltol-check`` repeats the decisions at 0.05 ns and reltol 1e-5.
+
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - What it runs
    * - receiver
-     - calibration from reset release, then 32 .ac runs: code, code error,
-       transimpedance, bandwidth, flatness, power
+     - calibration from reset release, released a quarter period after a
+       clock edge, then the code search: code, code error, transimpedance,
+       bandwidth, flatness, power; at the calibrated code the levels and
+       flatness with 2 uA of light, .noise at OUT and one trial at that code
+       and the next for the decision estimate
    * - sweep
-     - 32 .ac runs: best code and its flatness, also under mismatch
+     - the code search, also under mismatch
    * - decide
-     - the sweep, then one trial two codes below and two above the best
+     - the search, then one trial two codes below and two above the best
    * - noise
      - .noise at the best code, integrated from 1 to 80 MHz
    * - thd
      - 1 uA plus 1 uA peak at 10 MHz at the best code
+   * - excursion
+     - the search at -40 C and at 105 C, each code taken at the other end
+   * - powerup
+     - calibration after a 1 us VDDA ramp from zero, RST_N released 2 us later
    * - comparator
      - sampler, preamplifier and latch over a slow ramp of the tail
-   * - buffer_loop, bias_startup
-     - the buffer's loop opened for .ac, and the bias from a supply ramp
+   * - buffer_loop, step_loop, level_loop
+     - the buffer's, the step source's and the level servo's loops opened
+       for .ac (the step source's with Tian's probe on a cut copy of the
+       cell, bench/step_loop.tcl)
+   * - bias_startup
+     - the bias from a supply ramp
    * - logic
      - the sequencer's reset test in Icarus
+
+Layout
+------
+
+The input stage, the equalizer and the C_eq bank are drawn, each by one
+Magic script in layout/ that places the kit's device generators and wires
+them by hand. Each has a configuration of kind analog in signoff/ with DRC,
+LVS and one row on the block alone. The receiver simulates them from Magic's
+extraction (C only), with each device's fingers joined into one instance by
+tcl/merge_fingers.tcl. That keeps every net and capacitor and cuts the
+channel's device count from about 850 to about 600, which halves the
+calibration transient. The other blocks are still schematics with estimated
+wire loads on the nets that leave the drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Matching
+     - Row on the block alone
+   * - lna
+     - 16,405 um2
+     - M1 in two halves either side of its replica M1R, R_s and R_sr from
+       one array of equal units, the PMOS mirror in one row on one gate line
+     - A1 at 10 MHz
+   * - eq
+     - 14,700 um2
+     - the sink in two facing rows beside its reference, MPBL, MPC and MPB
+       in one row, MPT beside MPBL
+     - gain from N1 to N2 at 10 MHz and 200 kHz
+   * - ceq_bank
+     - 21,673 um2
+     - cells in code order, C_min in the middle, a dummy at each end, each
+       switch under its capacitor
+     - C_eq at codes 0 and 31
+
+Noise
+-----
+
+Per-device shares of the input-referred noise from 1 to 80 MHz, .noise on the
+schematic at fast_hot (105 C) with the 2.0 pF diode at code 29. The total is
+28.5 nA against the 40 nA row and the 25 nA stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Share
+   * - R_in
+     - 13.1 nA
+   * - input stage bleed MPBL
+     - 10.3 nA
+   * - sink MSK
+     - 8.5 nA
+   * - R_s
+     - 8.0 nA
+   * - M1
+     - 7.4 nA
+   * - equalizer bleed MPBL
+     - 7.3 nA
+   * - sink gate filter RSK
+     - 5.7 nA
+   * - R_L1
+     - 5.5 nA
+   * - input stage cascode bias MPC
+     - 5.0 nA
+   * - buffer bias MPB
+     - 4.6 nA
+   * - R_L2
+     - 4.0 nA
+   * - level trim MPT
+     - 3.6 nA
+
+R_in and M1 set a floor of 15.1 nA. Against the first circuit the sink's
+gate filter fell from 8.6 to 5.7 nA with 6 pF in place of 2 pF, and the
+equalizer's bleed from 9.2 to 7.3 nA now that part of its current comes from
+the degenerated trim. The input stage's bleed is the largest share left. It
+could be degenerated, but the 0.3 V that would take is the headroom of D1 at
+slow_cold, so the stretch row stays open.

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work began (findings F1 to F10), and a
-second reading of the plan added six cases (C1 to C6). Each row below gives the
-failing case in short, its severity, what the design does about it and the
-run that shows where it stands. "Open" rows are on signoff/pending.
+second reading of the plan added six cases (C1 to C6). The first circuit was
+then reviewed as built (R1 to R9). Each row below gives the failing case in
+short, its severity, what the design does about it and the run that shows
+where it stands. "Open" rows are on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -28,9 +29,12 @@ run that shows where it stands. "Open" rows are on signoff/pending.
      - blocks code_error cold
      - M3 runs at gm/Id near 16 and the sink is cascoded. Both swings are
        printed as the lowest SRC and sink drain voltages.
-     - receiver.src_min_v and sink_drain_min_v, thd.src_min_v. At
-       slow_cold the sink keeps 30 mV above its saturation voltage at rest,
-       and THD misses there for another reason (doc/failures.rst). Open.
+     - receiver.src_min_v and sink_drain_min_v, thd.src_min_v, and the
+       sink's least V_DS - V_DSAT at rest and with 2 uA of light
+       (receiver.sink_margin_v, sink_margin_light_v, row sink_light). The
+       first notes put the sink 30 mV above saturation at rest at
+       slow_cold, but that was the minimum during the steps, and about
+       130 mV was left at rest.
    * - F3
      - An off bank cell's floating plate is pushed past a rail and its NMOS
        switch leaks into C_eq.
@@ -50,12 +54,12 @@ run that shows where it stands. "Open" rows are on signoff/pending.
        flattest code.
      - risks code_error
      - The sequencer adds one to its result, saturating at 31.
-     - receiver.code_error_lsb at every corner. In this design the added
-       code helps at tt with the large diode only: the search itself lands
-       on the best code or one below it in all six runs, and the added code
-       makes fast_hot miss by one with the small diode (code 7 against
-       5). The recorded diode
-       scan at tt is not run yet. Open.
+     - receiver.code_error_lsb at every corner. In the first circuit the
+       search itself landed on the flattest code or one from it in all six
+       corner runs (fast_hot found one above, not one below), while the
+       added code made fast_hot miss by one with the small diode. The
+       sequencer now holds the search result (R7). ``make diode-scan``
+       records the scan at tt.
    * - F6
      - The tail of one code is comparable to the sampled noise, which
        transients cannot show.

@@ -4,8 +4,8 @@
 // release, the sequencer powers up the calibration blocks, auto-zeroes the
 // comparator and runs a 5-bit successive approximation, one step-and-compare
 // trial for each of bits 4 to 2 and two summed trials for each of bits 1 and 0.
-// It then holds the result plus one (saturating at 31) with CAL_DONE until the
-// next reset, while with CAL_EN low the code simply follows CODE_IN.
+// It then holds the result with CAL_DONE until the next reset, while with
+// CAL_EN low the code simply follows CODE_IN.
 module cal_seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -122,7 +122,7 @@ module cal_seq (
     case (phase_next)
       PIN:      code_next = code_in;
       TRIAL:    code_next = result_next | (5'd1 << bit_next);
-      FINISH:   code_next = (result_next == 5'd31) ? 5'd31 : result_next + 5'd1;
+      FINISH:   code_next = result_next;
       DONE:     code_next = code;
       default:  code_next = RESET_CODE;
     endcase

@@ -2,14 +2,15 @@
 
 .subckt rx_channel IN OUT VREF CAL_ON AZ STEP ER LR EF LF SELA SELB JOIN LATCH
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
-+ COMP VDDA VSSA
++ COMP RST_N VDDA VSSA
 
 * bias
-xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE bias
+xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL bias
 
 * signal path
-xlna IN N1 IBLNA VDDA VSSA lna
-xeq N1 N2 SRC IBEQ VDDA VSSA eq
+xlna IN N1 IBLNA VDDA VSSA RST_N lna
+xeq N1 N2 SRC IBEQ VDDA VSSA RST_N VTRIM eq
+xlevel N2 VTRIM IBLVL RST_N CAL_ON VDDA VSSA level
 xbank SRC T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25
 + T26 T27 T28 T29 T30 VDDA VSSA ceq_bank
 xbuf N2 OUT OUT IBBUF VDDA VSSA buffer
@@ -20,11 +21,10 @@ xsample OUT ER LR EF LF SELA SELB JOIN P M VDDA VSSA sampler
 xpre P M OUT AZ CAL_ON PO MO IBPRE VDDA VSSA preamp
 xlatch PO MO LATCH COMP VDDA VSSA latch
 
-* estimated wire loads
+* estimated wire loads on the nets that leave the drawn blocks; N1 and SRC run inside
+* lna, eq and ceq_bank, which abut, so their extracted layouts carry them
 xwIN IN VSSA cparasitic c=10f
-xwN1 N1 VSSA cparasitic c=20f
 xwN2 N2 VSSA cparasitic c=20f
-xwSRC SRC VSSA cparasitic c=60f
 xwOUT OUT VSSA cparasitic c=60f
 xwP P VSSA cparasitic c=20f
 xwM M VSSA cparasitic c=20f

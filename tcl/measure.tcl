@@ -293,6 +293,81 @@ proc measure::integrate_noise {freqs density f1 f2} {
     return [expr {sqrt($total)}]
 }
 
+# Noise of a sample that tracks the signal through a first-order RC of time constant tau
+proc measure::sampled_noise {freqs density tau f1 f2} {
+    set freqs [numbers freqs $freqs 2]
+    set density [numbers density $density 2]
+    same_length freqs $freqs density $density
+    set tau [number tau $tau]
+    if {$tau <= 0.0} {
+        error "tau must be positive, not $tau"
+    }
+    set weighted [lmap f $freqs d $density {
+        expr {$d / sqrt(1.0 + (2.0 * acos(-1.0) * $f * $tau) ** 2)}
+    }]
+    return [integrate_noise $freqs $weighted $f1 $f2]
+}
+
+# Noise of a weighted sum of holds, each tracking the signal through its own first-order RC
+# and ending at its own time: the integral of S(f) |sum w e^(-j 2 pi f t) / (1 + j 2 pi f tau)|^2
+# over a linear grid, so that noise common to holds close in time cancels as it does in the
+# circuit. Each hold is a list {time weight tau}.
+proc measure::held_noise {freqs density holds f1 f2 points} {
+    set freqs [numbers freqs $freqs 2]
+    set density [numbers density $density 2]
+    same_length freqs $freqs density $density
+    positive freqs $freqs
+    increasing freqs $freqs
+    set f1 [number f1 $f1]
+    set f2 [number f2 $f2]
+    if {$f1 >= $f2} {
+        error "band $f1 to $f2 is empty"
+    }
+    covers $freqs $f1 f1
+    covers $freqs $f2 f2
+    if {![string is integer -strict $points] || $points < 2} {
+        error "points must be a whole number of at least 2, not '$points'"
+    }
+    if {![llength $holds]} {
+        error "no holds"
+    }
+    foreach hold $holds {
+        if {[llength $hold] != 3} {
+            error "a hold is {time weight tau}, not '$hold'"
+        }
+        lassign $hold time weight tau
+        number time $time
+        number weight $weight
+        if {[number tau $tau] <= 0.0} {
+            error "tau must be positive, not $tau"
+        }
+    }
+
+    set two_pi [expr {2.0 * acos(-1.0)}]
+    set step [expr {($f2 - $f1) / ($points - 1)}]
+    set total 0.0
+    for {set i 0} {$i < $points} {incr i} {
+        set f [expr {$f1 + $i * $step}]
+        set d [interpolate $freqs $density $f "frequency"]
+        set re 0.0
+        set im 0.0
+        foreach hold $holds {
+            lassign $hold time weight tau
+            # w e^(-j phi) / (1 + j x)
+            set phi [expr {$two_pi * $f * $time}]
+            set x [expr {$two_pi * $f * $tau}]
+            set a [expr {$weight * cos($phi)}]
+            set b [expr {-$weight * sin($phi)}]
+            set scale [expr {1.0 / (1.0 + $x * $x)}]
+            set re [expr {$re + ($a + $b * $x) * $scale}]
+            set im [expr {$im + ($b - $a * $x) * $scale}]
+        }
+        set weight_end [expr {($i == 0 || $i == $points - 1) ? 0.5 : 1.0}]
+        set total [expr {$total + $weight_end * $d * $d * ($re * $re + $im * $im) * $step}]
+    }
+    return [expr {sqrt($total)}]
+}
+
 # Transients
 
 proc measure::transient {times values} {
@@ -448,6 +523,27 @@ proc measure::best_code {values} {
         incr index
     }
     return $best
+}
+
+# Codes of the coarse pass: every fourth code and both ends of the bank
+proc measure::coarse_codes {last} {
+    set codes {}
+    for {set code 0} {$code < $last} {incr code 4} { lappend codes $code }
+    lappend codes $last
+    return $codes
+}
+
+# Codes of the fine pass: those within three of the coarse best that were not yet run.
+# Flatness against code is V-shaped, so the best of all codes lies in that window.
+proc measure::refine_codes {best last done} {
+    if {![string is integer -strict $best]} {
+        error "best code is not an integer: '$best'"
+    }
+    set codes {}
+    for {set code [expr {max(0, $best - 3)}]} {$code <= min($last, $best + 3)} {incr code} {
+        if {$code ni $done} { lappend codes $code }
+    }
+    return $codes
 }
 
 proc measure::offset {inputs decisions} {

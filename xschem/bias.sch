@@ -11,6 +11,7 @@ C {opin.sym} -400 -280 0 0 {name=p4 lab=IBEQ}
 C {opin.sym} -400 -240 0 0 {name=p5 lab=IBBUF}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=IBSTEP}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=IBPRE}
+C {opin.sym} -400 -120 0 0 {name=pIBLVL lab=IBLVL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=NG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NG}
@@ -87,3 +88,9 @@ C {lab_pin.sym} -20 600 0 0 {name=l48 lab=PG}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=VDDA}
 C {lab_pin.sym} 20 600 0 1 {name=l50 lab=VDDA}
 T {4x M4 for 20 uA, L 2u for ro} 50 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 600 0 0 {name=MO6 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA for the level servo} 340 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 600 0 0 {name=la1 lab=PG}
+C {lab_pin.sym} 320 570 0 1 {name=la2 lab=VDDA}
+C {lab_pin.sym} 320 630 0 1 {name=la3 lab=IBLVL}
+C {lab_pin.sym} 320 600 0 1 {name=la4 lab=VDDA}

@@ -8,6 +8,10 @@ set area_ff 1.5
 set edge_ff 0.04
 set switch_um 1.5
 
+# The drawn bank adds about 170 fF at code 0 (off cells' bottom plates and the SRC strap),
+# so the fixed capacitor is drawn 150 fF short of C_min.
+set wiring_ff 150.0
+
 proc side {cap_ff} {
     global area_ff edge_ff
     set root [expr {sqrt(16.0 * $edge_ff * $edge_ff + 4.0 * $area_ff * $cap_ff)}]
@@ -29,9 +33,9 @@ puts $out "C {iopin.sym} -200 [expr {$y + 20 * ($cells + 1)}] 0 0 {name=p[expr {
 puts $out "C {iopin.sym} -200 [expr {$y + 20 * ($cells + 2)}] 0 0 {name=p[expr {$cells + 2}] lab=VSSA}"
 
 # fixed part of C_eq
-set s [side $cmin_ff]
+set s [side [expr {$cmin_ff - $wiring_ff}]]
 puts $out "C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CMIN model=cap_cmim w=[um $s] l=[um $s] m=1 spiceprefix=X}"
-puts $out "T {C_min [format %.0f $cmin_ff] fF, always on} 40 40 0 0 0.2 0.2 {}"
+puts $out "T {C_min less the drawn wiring, [format %.0f [expr {$cmin_ff - $wiring_ff}]] fF, always on} 40 40 0 0 0.2 0.2 {}"
 puts $out "C {lab_pin.sym} 0 -30 0 0 {name=lmin0 lab=SRC}"
 puts $out "C {lab_pin.sym} 0 30 0 0 {name=lmin1 lab=VSSA}"
 

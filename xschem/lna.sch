@@ -10,6 +10,7 @@ C {opin.sym} -100 -300 0 0 {name=p2 lab=N1}
 C {ipin.sym} -200 -260 0 0 {name=p3 lab=IB}
 C {iopin.sym} -200 -220 0 0 {name=p4 lab=VDDA}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VSSA}
+C {ipin.sym} -200 -140 0 0 {name=pRST_N lab=RST_N}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {about 1 mA at gm/Id 11, minimum L keeps C_in near 0.1 pF} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IN}
@@ -107,3 +108,33 @@ C {sg13g2_pr/cap_cmim.sym} 300 900 0 0 {name=CPB model=cap_cmim w=57.7e-6 l=57.7
 T {5 pF to VDDA} 340 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 870 0 0 {name=lf3 lab=VDDA}
 C {lab_pin.sym} 300 930 0 0 {name=lf4 lab=VPB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset inverter} 40 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 1200 0 0 {name=la1 lab=RST_N}
+C {lab_pin.sym} 20 1170 0 1 {name=la2 lab=VDDA}
+C {lab_pin.sym} 20 1230 0 1 {name=la3 lab=RSTH}
+C {lab_pin.sym} 20 1200 0 1 {name=la4 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1200 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset inverter} 340 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 1200 0 0 {name=la5 lab=RST_N}
+C {lab_pin.sym} 320 1170 0 1 {name=la6 lab=RSTH}
+C {lab_pin.sym} 320 1230 0 1 {name=la7 lab=VSSA}
+C {lab_pin.sym} 320 1200 0 1 {name=la8 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset inverter} 640 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 1200 0 0 {name=la9 lab=RSTH}
+C {lab_pin.sym} 620 1170 0 1 {name=la10 lab=VDDA}
+C {lab_pin.sym} 620 1230 0 1 {name=la11 lab=RSTL}
+C {lab_pin.sym} 620 1200 0 1 {name=la12 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset inverter} 940 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 1200 0 0 {name=la13 lab=RSTH}
+C {lab_pin.sym} 920 1170 0 1 {name=la14 lab=RSTL}
+C {lab_pin.sym} 920 1230 0 1 {name=la15 lab=VSSA}
+C {lab_pin.sym} 920 1200 0 1 {name=la16 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {shorts RPB in reset, so the bleed gate has settled when calibration starts} 1240 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 1200 0 0 {name=la17 lab=RSTL}
+C {lab_pin.sym} 1220 1170 0 1 {name=la18 lab=VPBD}
+C {lab_pin.sym} 1220 1230 0 1 {name=la19 lab=VPB}
+C {lab_pin.sym} 1220 1200 0 1 {name=la20 lab=VDDA}

@@ -30,8 +30,8 @@ C {lab_pin.sym} 580 0 0 0 {name=l9 lab=CALB}
 C {lab_pin.sym} 620 -30 0 1 {name=l10 lab=VNT}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=VSSA}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNT l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {OTA tail, 5 uA} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MNT l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {OTA tail, 2.5 uA, halved with C_c so that slew and crossover stay and the loop gain left above the Miller zero halves} 940 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 0 0 0 {name=l13 lab=VNT}
 C {lab_pin.sym} 920 -30 0 1 {name=l14 lab=TAIL}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=VSSA}
@@ -97,12 +97,12 @@ C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=Rref w=0.5e-6 l=101.4e-6 model=rhigh bod
 T {R_ref 330 kOhm (1.8 uA), rhigh so I_step R_in is a ratio times VREF} 40 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l57 lab=FB}
 C {lab_pin.sym} 0 630 0 0 {name=l58 lab=VSSA}
-C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CC model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-T {Miller, 1 pF} 340 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CC model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+T {Miller, 0.5 pF} 340 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 570 0 0 {name=l59 lab=GATE}
 C {lab_pin.sym} 300 630 0 0 {name=l60 lab=CZ}
-C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=RZ w=0.5e-6 l=17e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {55 kOhm, about 2/gm of MP0, moves the Miller zero into the left half plane} 640 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=RZ w=0.5e-6 l=23e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {75 kOhm, about 1/gm of MP0 where rhigh is lowest (fast_hot) and above it elsewhere, so the Miller zero stays far out or in the left half plane} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=l93 lab=CZ}
 C {lab_pin.sym} 600 630 0 0 {name=l94 lab=FB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -429,6 +429,45 @@ test best_code-1.6 {garbled value} -body {
     measure::best_code {0.4 0.3 x}
 } -returnCodes error -match glob -result {values has a bad value at index 2*}
 
+# coarse and fine code passes
+
+test codes-1.1 {coarse pass covers both ends} -body {
+    measure::coarse_codes 31
+} -result {0 4 8 12 16 20 24 28 31}
+
+test codes-1.2 {fine pass around an inner code skips codes already run} -body {
+    measure::refine_codes 12 31 {0 4 8 12 16 20 24 28 31 13}
+} -result {9 10 11 14 15}
+
+test codes-1.3 {fine pass clipped at the top} -body {
+    measure::refine_codes 31 31 {0 4 8 12 16 20 24 28 31}
+} -result {29 30}
+
+test codes-1.4 {fine pass clipped at the bottom} -body {
+    measure::refine_codes 0 31 {0 4 8 12 16 20 24 28 31}
+} -result {1 2 3}
+
+test codes-1.5 {garbled code} -body {
+    measure::refine_codes x 31 {}
+} -returnCodes error -match glob -result {best*}
+
+test codes-1.6 {the two passes find the minimum of a V-shaped curve, left and right of a coarse code} -body {
+    set found {}
+    foreach minimum {25 27} {
+        set flat {}
+        for {set code 0} {$code < 32} {incr code} {
+            lappend flat [expr {$code < $minimum ? 0.40 * ($minimum - $code) : 0.45 * ($code - $minimum)}]
+        }
+        set run [measure::coarse_codes 31]
+        set coarse [lmap code $run {lindex $flat $code}]
+        set best [lindex $run [measure::best_code $coarse]]
+        lappend run {*}[measure::refine_codes $best 31 $run]
+        set run [lsort -integer $run]
+        lappend found [lindex $run [measure::best_code [lmap code $run {lindex $flat $code}]]]
+    }
+    set found
+} -result {25 27}
+
 # offset
 
 test offset-1.1 {unsorted ramp} -body {
@@ -458,5 +497,70 @@ test offset-1.6 {decision not 0 or 1} -body {
 test offset-1.7 {lists of unequal length} -body {
     measure::offset {0 1 2 3} {0 0 1}
 } -returnCodes error -match glob -result {*differ in length*}
+
+
+# sampled_noise
+
+test sampled_noise-1.1 {white noise through an RC gives d^2 / (4 tau)} -body {
+    set freqs [log_sweep 1 1e13 40]
+    set density [lmap f $freqs {expr {10e-9}}]
+    near [measure::sampled_noise $freqs $density 5e-9 1 1e13] [expr {10e-9 / sqrt(4 * 5e-9)}] 2e-6
+} -result ok
+
+test sampled_noise-1.2 {a ten times longer time constant gives a third of the noise} -body {
+    set freqs [log_sweep 1 1e13 40]
+    set density [lmap f $freqs {expr {10e-9}}]
+    set short [measure::sampled_noise $freqs $density 5e-9 1 1e13]
+    set long [measure::sampled_noise $freqs $density 50e-9 1 1e13]
+    near [expr {$short / $long}] [expr {sqrt(10.0)}] 0.01
+} -result ok
+
+test sampled_noise-1.3 {negative time constant} -body {
+    measure::sampled_noise {1 10} {1e-9 1e-9} -1e-9 1 10
+} -returnCodes error -match glob -result {tau must be positive*}
+
+test sampled_noise-1.4 {garbled density} -body {
+    measure::sampled_noise {1 10} {1e-9 x} 1e-9 1 10
+} -returnCodes error -match glob -result {density has a bad value*}
+
+# held_noise
+
+test held_noise-1.1 {one hold of white noise agrees with sampled_noise} -body {
+    set freqs [log_sweep 1e3 1e10 40]
+    set density [lmap f $freqs {expr {10e-9}}]
+    set one [measure::held_noise $freqs $density {{0 1 5e-9}} 1e3 1e10 20000]
+    near $one [measure::sampled_noise $freqs $density 5e-9 1e3 1e10] 1e-6
+} -result ok
+
+test held_noise-1.2 {two holds at the same time with opposite weights cancel} -body {
+    set freqs [log_sweep 1e3 1e10 40]
+    set density [lmap f $freqs {expr {10e-9}}]
+    near [measure::held_noise $freqs $density {{100e-9 1 5e-9} {100e-9 -1 5e-9}} 1e3 1e10 2000] 0 1e-12
+} -result ok
+
+test held_noise-1.3 {the difference of two holds far apart in white noise has twice the variance} -body {
+    set freqs [log_sweep 1e3 1e10 40]
+    set density [lmap f $freqs {expr {10e-9}}]
+    set one [measure::sampled_noise $freqs $density 5e-9 1e3 1e10]
+    set two [measure::held_noise $freqs $density {{0 1 5e-9} {500e-9 -1 5e-9}} 1e3 1e10 200000]
+    near [expr {$two / $one}] [expr {sqrt(2.0)}] 0.01
+} -result ok
+
+test held_noise-1.4 {slow noise cancels in a difference of close holds, either order} -body {
+    set freqs [log_sweep 1e3 1e9 40]
+    set density [lmap f $freqs {expr {$f < 1e5 ? 1e-6 : 1e-12}}]
+    set apart [measure::held_noise $freqs $density {{0 1 5e-9} {100e-9 -1 5e-9}} 1e3 1e9 100000]
+    set swapped [measure::held_noise $freqs $density {{100e-9 -1 5e-9} {0 1 5e-9}} 1e3 1e9 100000]
+    set alone [measure::held_noise $freqs $density {{0 1 5e-9}} 1e3 1e9 100000]
+    list [expr {$apart < 0.1 * $alone}] [near $apart $swapped 1e-12]
+} -result {1 ok}
+
+test held_noise-1.5 {a hold without its time constant} -body {
+    measure::held_noise {1 10} {1e-9 1e-9} {{0 1}} 1 10 10
+} -returnCodes error -match glob -result {a hold is*}
+
+test held_noise-1.6 {garbled density} -body {
+    measure::held_noise {1 10} {1e-9 x} {{0 1 1e-9}} 1 10 10
+} -returnCodes error -match glob -result {density has a bad value*}
 
 ::tcltest::cleanupTests

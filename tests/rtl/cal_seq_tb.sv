@@ -166,7 +166,7 @@ module cal_seq_tb;
     end
 
     if (cycle >= 97)
-      e.code = (decided == 31) ? 5'd31 : 5'(decided + 1);
+      e.code = 5'(decided);
     e.done = cycle >= 98;
     e.controls = {cal_on_e, az_e, step_e, er_e, lr_e, ef_e, lf_e,
                   sela_e, selb_e, join_e, latch_e};
@@ -197,7 +197,7 @@ module cal_seq_tb;
 
     null_level = level;
     floor_code = (level < 0.0) ? 0 : (level >= 31.0) ? 31 : int'($floor(level));
-    expected_final = (floor_code == 31) ? 31 : floor_code + 1;
+    expected_final = floor_code;
     apply_reset(1'b1);
 
     for (int cycle = 0; cycle < CAL_CYCLES + HOLD_CYCLES; cycle++) begin
