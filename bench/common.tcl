@@ -180,27 +180,16 @@ proc control_pwl {name intervals {period 50e-9}} {
     return "v$name ${name}src 0 pwl($points)\nr$name ${name}src $name 300\n"
 }
 
-# Power-up, auto-zero and step-and-compare trials as the sequencer runs them, one every 13
-# cycles; returns the controls and, for each trial, the time of its LATCH edge
-proc trial_controls {{trials 1}} {
-    set first 11
+# One decision at a held code: power-up, auto-zero and one trial, as the sequencer runs them
+proc trial_controls {} {
+    set base 11
     set text [reset_released]
-    set last [expr {$first + 13 * $trials}]
-    append text [control_pwl cal_on [list [list 1 [expr {$last + 1}]]]]
+    append text [control_pwl cal_on [list [list 1 [expr {$base + 14}]]]]
     append text [control_pwl az {{7 11}}]
     foreach {name from to} {step 2 7 er 2 3 lr 3 6 ef 7 8 lf 8 11 sela 2 11 selb 2 11 join 11 13 latch 12 13} {
-        set intervals {}
-        for {set trial 0} {$trial < $trials} {incr trial} {
-            set base [expr {$first + 13 * $trial}]
-            lappend intervals [list [expr {$base + $from}] [expr {$base + $to}]]
-        }
-        append text [control_pwl $name $intervals]
+        append text [control_pwl $name [list [list [expr {$base + $from}] [expr {$base + $to}]]]]
     }
-    set decided {}
-    for {set trial 1} {$trial <= $trials} {incr trial} {
-        lappend decided [expr {($first + 13 * $trial) * 50e-9}]
-    }
-    return [list $text $decided]
+    return [list $text [expr {($base + 13) * 50e-9}]]
 }
 
 # A MOS instance of a cell by its gate and its two channel nets, from the supplied netlist, so

@@ -6,7 +6,6 @@ set best [best_of $sweep]
 figure best_code $best
 
 lassign [trial_controls] controls decided
-set decided [lindex $decided 0]
 set correct 0
 foreach {offset expected} {-2 1 2 0} {
     set code [expr {min(31, max(0, $best + $offset))}]

@@ -54,28 +54,22 @@ figure sink_margin_light_v [margin $output light {sink sink_cascode}]
 figure flatness_light_db [measure::flatness_db $freqs $mags 10e6 200e3 40e6]
 figure zt_light_dbohm [measure::gain_db_at $freqs $mags 10e6]
 
-# One code's tail at the decision: two step-and-compare trials as the sequencer runs them,
-# at the calibrated code and then at the next, each read as P - M after JOIN. The one cell
-# that differs switches between the trials.
+# One code's tail at the decision: one step-and-compare trial, as the sequencer runs it, at the
+# calibrated code and one at the next, each from its own operating point and read as P - M
+# after JOIN. Two trials in one run read about 130 uV apart at tt even at the same code, so
+# each code gets a run of its own.
 set neighbour [expr {$code < 31 ? $code + 1 : $code - 1}]
-set cell [expr {min($code, $neighbour)}]
-lassign [trial_controls 2] controls decided
-set switch [expr {[lindex $decided 0] + 0.3e-9}]
-set low [expr {$code > $cell ? "{vddd}" : 0}]
-set high [expr {$neighbour > $cell ? "{vddd}" : 0}]
-set codes [string map [list "vt$cell t${cell}src 0 {code > $cell ? vddd : 0}" \
-    "vt$cell t${cell}src 0 pwl(0 $low $switch $low [expr {$switch + 200e-12}] $high)"] [static_code]]
-if {$codes eq [static_code]} { error "the switching cell T$cell was not found among the code sources" }
-set text [deck_head "trials at codes $code and $neighbour, cpd $cpd"]
-append text [channel] [diode] $codes $controls
+lassign [trial_controls] controls decided
+set text [deck_head "one trial at codes $code and $neighbour, cpd $cpd"]
+append text [channel] [diode] [static_code] $controls
 append text ".param code=$code\nvlight light 0 0\n.control\nsave v(xrx.p) v(xrx.m)\n"
-append text "tran 0.1n [expr {[lindex $decided 1] - 50e-9}] 0 $max_step\nlet joined = v(xrx.p) - v(xrx.m)\n"
-foreach trial {0 1} {
-    append text "meas tran held_$trial find joined at=[expr {[lindex $decided $trial] - 60e-9}]\n"
+foreach trial [list $code $neighbour] {
+    append text "alterparam code = $trial\nreset\ntran 0.1n [expr {$decided - 50e-9}] 0 $max_step\n"
+    append text "let joined = v(xrx.p) - v(xrx.m)\nmeas tran held_$trial find joined at=[expr {$decided - 60e-9}]\n"
 }
 append text ".endc\n"
 set output [run_deck tails $text]
-set tail [expr {abs([value $output held_1] - [value $output held_0])}]
+set tail [expr {abs([value $output held_$neighbour] - [value $output held_$code])}]
 
 # Estimate from .noise of P - M for bits 1 and 0: two trials 11 cycles apart, each with its four
 # holds weighted as JOIN shares them, every hold a first-order RC of about 6 ns ending 15 ns
