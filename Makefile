@@ -25,14 +25,17 @@ demo: all
 	signoff sim signoff/receiver.toml receiver --corner tt --at cpd=2e-12 --out build/demo
 	tclsh tcl/plot_response.tcl build/demo doc/response_tt.png
 
-# Recorded outside CI: the decisions must not change at a ten times tighter tolerance and a
-# quarter of the time step
+# Recorded outside CI: the decisions must not change at a ten times tighter tolerance and
+# 0.05 ns steps
 reltol-check: all layout
 	MAX_STEP=0.05n signoff sim signoff/receiver.toml decide --corner tt -D reltol=1e-5 --out build/reltol
 
 # Recorded outside CI: block benches, receiver and thd at the crossings in bench/crossings.toml,
 # and the receiver under mismatch. A failed run is kept and shows as "no value" in the table,
 # and the target fails after writing it.
+
+# Simulations at a time in the recorded runs
+RECORD_JOBS ?= 2
 
 CROSSINGS := fast_hot_low_supply slow_hot_low_supply slow_bcs_cold_low_supply fast_wcs_cold_high_supply
 CROSSING_BLOCKS := comparator buffer_loop bias_startup step_loop
@@ -43,7 +46,7 @@ DIODES := cpd=5.2e-13 cpd=2e-12
 , := ,
 space := $(subst ,, )
 # crossing_sim CORNER, GROUP, BENCHES, OPTIONS: one signoff sim with its log beside its runs
-crossing_sim = signoff sim bench/crossings.toml $(3) --corner $(1) --samples 0 $(4) -j 2 \
+crossing_sim = signoff sim bench/crossings.toml $(3) --corner $(1) --samples 0 $(4) -j $(RECORD_JOBS) \
   --out build/crossings/$(1)-$(2) > build/crossings/$(1)-$(2).log 2>&1 \
   || echo "signoff sim exited with $$?" >> build/crossings/$(1)-$(2).log
 
@@ -58,13 +61,14 @@ crossings: all
 	tclsh tcl/figure_table.tcl crossings "make crossings" build/crossings "$(CROSSINGS)" \
 	  "$(CROSSING_BLOCKS) $(addprefix receiver:,$(DIODES)) thd:cpd=2e-12" > doc/crossings.rst
 
-# Recorded outside CI: calibration at tt with each diode scaled over one code step (6.5 %) in ten steps
+# Recorded outside CI: calibration at tt with each diode scaled over one code step (6.5 %) in ten
+# steps, the receiver bench stopping after its calibration figures (CALIBRATION_ONLY)
 SCAN_CPD := $(shell tclsh tcl/diode_scan.tcl 5.2e-13 2e-12)
 
 diode-scan: all layout
 	rm -rf build/diode_scan
 	mkdir -p build/diode_scan
-	signoff sim signoff/receiver.toml receiver --corner tt --at cpd=$(subst $(space),$(,),$(SCAN_CPD)) -j 4 \
+	CALIBRATION_ONLY=1 signoff sim signoff/receiver.toml receiver --corner tt --at cpd=$(subst $(space),$(,),$(SCAN_CPD)) -j $(RECORD_JOBS) \
 	  --out build/diode_scan/runs > build/diode_scan/signoff.log 2>&1 \
 	  || echo "signoff sim exited with $$?" >> build/diode_scan/signoff.log
 	tclsh tcl/figure_table.tcl scan "make diode-scan" build/diode_scan/runs tt receiver cpd \
@@ -73,7 +77,7 @@ diode-scan: all layout
 mismatch: all
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
-	signoff sim signoff/receiver.toml receiver --corner tt --samples 10 --at cpd=5.2e-13,2e-12 -j 2 \
+	CALIBRATION_ONLY=1 signoff sim signoff/receiver.toml receiver --corner tt --samples 10 --at cpd=5.2e-13,2e-12 -j $(RECORD_JOBS) \
 	  --out build/mismatch/runs > build/mismatch/signoff.log 2>&1 \
 	  || echo "signoff sim exited with $$?" >> build/mismatch/signoff.log
 	tclsh tcl/figure_table.tcl mismatch "make mismatch" build/mismatch/runs tt 10 \

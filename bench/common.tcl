@@ -12,10 +12,10 @@ proc need_env {name} {
 
 set rundir [need_env SIGNOFF_DIR]
 
-# Largest time step of the calibration transients. Against 0.1 ns it moves a held tail by
-# about 2 % (12 uV of 700 uV at tt), far below the comparator's offset; make reltol-check
-# repeats the decisions at 0.05 ns and reltol 1e-5.
-set max_step [expr {[info exists ::env(MAX_STEP)] ? $::env(MAX_STEP) : "0.2n"}]
+# Largest time step of the calibration transients. A held tail comes out about 1.7 % low at
+# 0.2 ns and 5 % low at 0.5 ns against 0.1 ns (704 uV at tt), an error in scale that leaves the
+# sign of each decision alone; make reltol-check repeats the decisions at 0.05 ns and reltol 1e-5.
+set max_step [expr {[info exists ::env(MAX_STEP)] ? $::env(MAX_STEP) : "0.3n"}]
 set cpd [need_env SIGNOFF_CPD]
 set vddd [need_env SIGNOFF_VDDD]
 

@@ -67,8 +67,9 @@ let xstep = (xlast - xfirst)/(trials - 1)
 let tstop = t0 + (trials - 1)*period + 620n
 
 * Start from zero with uic, because the floating sample and coupling nodes stop
-* the operating point at slow_cold.
-tran 0.2n $&tstop uic
+* the operating point at slow_cold. Steps of up to 0.3 ns scale the held tails by a few
+* percent, which leaves the flip point where it is.
+tran 0.3n $&tstop uic
 
 * read COMP at the end of each LATCH pulse
 let k = 0

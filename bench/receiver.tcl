@@ -27,6 +27,9 @@ figure power_mw $power
 figure src_min_v [dict get $calibration src_min]
 figure sink_drain_min_v [dict get $calibration sink_drain_min]
 
+# The recorded scans need the calibration only
+if {[info exists env(CALIBRATION_ONLY)]} { exit 0 }
+
 # Levels at the calibrated code, in the dark with its output noise, and with 2 uA of average light
 set text [deck_head "levels, noise and light at code $code, cpd $cpd"]
 append text [channel] [diode {{iph}}] [idle_controls] [static_code]

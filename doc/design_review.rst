@@ -66,8 +66,8 @@ where it stands. "Open" rows are on signoff/pending.
      - risks code_error on silicon
      - Averaged samples, both edges, two trials on bits 1 and 0, each
        trial on its own capacitor set.
-     - noise.out_noise_uv is a .noise estimate of the output noise. The
-       decision_snr figure and its row are not built. Open.
+     - receiver.decision_margin (row decision_snr), an estimate from
+       .noise. It misses with the small diode (R2). Open.
    * - F7
      - Zt at fast_hot falls to 79 dBOhm on the schematic and below it after
        extraction.
@@ -80,7 +80,9 @@ where it stands. "Open" rows are on signoff/pending.
      - The sink is cascoded, and the bank was widened to 1.2 to 8.5 pF with
        r = 1.065 (see doc/failures.rst). The sink is about 15 R_eq at tt,
        short of 20 R_eq.
-     - sweep.best_code at every corner. The sink rule is open.
+     - The rule is replaced by what it protects: receiver.best_code stays
+       between 2 and 29 at every corner with both diodes (row
+       best_code_range).
    * - F9
      - One code's tail is below ngspice's default tolerance.
      - risks calibration rows
@@ -99,9 +101,10 @@ where it stands. "Open" rows are on signoff/pending.
    * - C1
      - Binding rows are never measured with the extracted blocks.
      - risks every binding row
-     - No block is drawn yet. Once lna, eq and ceq_bank are drawn, the
-       receiver benches include their extracted netlists at every corner.
-     - Not built. Open.
+     - lna, eq and ceq_bank are drawn, and every receiver bench simulates
+       their extracted netlists at every corner.
+     - signoff/lna.toml, eq.toml and ceq_bank.toml (DRC, LVS, one row
+       each), and the layout keys in signoff/receiver.toml.
    * - C2
      - The second trial overwrote the first, so nothing was averaged, and
        no row judges the decision noise.
@@ -109,12 +112,12 @@ where it stands. "Open" rows are on signoff/pending.
      - The sampler has two capacitor sets. A trial writes one set, and JOIN
        joins both before LATCH, so the decision sees the mean of two trials.
      - The sequencer testbench checks SELA and SELB per trial. The
-       decision_snr row is not built. Open.
+       decision_snr row misses with the small diode (R2). Open.
    * - C3
      - The microcontroller may release RST_N before the bias has started.
      - risks code_error
      - The port table asks for RST_N low until 2 us after VDDA is in range.
-     - A calibration run from a supply ramp is not built. Open.
+     - powerup bench at slow_cold (R1).
    * - C4
      - The early sample's averaging window includes the step edge.
      - risks code_error
@@ -130,10 +133,80 @@ where it stands. "Open" rows are on signoff/pending.
    * - C6
      - 2 uA of average photocurrent moves N1 by about 200 mV at slow_cold.
      - risks gain and flatness
-     - No change yet.
-     - A check with 2 uA DC at slow_cold is not built. Open.
+     - The level servo holds N2 under light.
+     - Rows sink_light and flatness_light at every corner (R3).
 
-The first-cut design moved away from the plan in three places, each for a
-reason recorded in doc/failures.rst: the equalizer has a cascode M4 with the
-bleed at its source, the sink is cascoded, and the bank spans 1.2 to 8.5 pF
-with r = 1.065.
+   * - R1
+     - The bias filters settle for 0.7 to 1.1 us after a supply ramp, so
+       the last bits are decided on drifting mirror currents.
+     - blocks code_error after a real power-up
+     - A switch across each filter resistor in lna and eq, closed while
+       RST_N is low, and a fast mode of the level servo in reset. The port
+       table keeps RST_N low until 2 us after VDDA is in range, the time
+       that the powerup bench uses.
+     - powerup.code_error_lsb at slow_cold with the 0.52 pF diode (row
+       powerup_calibration).
+   * - R2
+     - OUT's own noise through the samples makes a decision one code from
+       the null unreliable with the small diode.
+     - risks code_error on silicon
+     - The receiver bench estimates the noise of P - M from .noise with the
+       holds' times, RCs and JOIN weights, plus kT/C and the preamplifier,
+       and takes one code's tail from two trials.
+     - receiver.decision_margin, row decision_snr, at every corner with
+       both diodes. It misses with the small diode. Open.
+   * - R3
+     - 2 uA of average light pulls N1 and SRC down, the sink towards triode
+       and N2 up past the buffer's input range.
+     - risks flatness and thd
+     - The level servo holds N2 whatever the light. The sink's margins and
+       the flatness with 2 uA are printed at the calibrated code.
+     - receiver.sink_margin_light_v and flatness_light_db (rows sink_light
+       and flatness_light). The sink's cascode leaves saturation at
+       fast_hot. Open.
+   * - R4
+     - Pole and zero do not track where R_in and R_eq meet parts that are
+       not rhigh, so a temperature excursion moves the flatness.
+     - risks flatness on silicon
+     - None in the circuit: the excursion bench shows the effect small.
+     - excursion.flatness_cross_db at tt, both diodes (row
+       temperature_excursion).
+   * - R5
+     - RST_N was released exactly on a clock edge.
+     - hazard
+     - The benches release it a quarter period after an edge. The
+       synchronizer comes with the logic work.
+     - receiver.cal_time_us. The synchronizer is listed as not built.
+   * - R6
+     - N2 sits above the buffer's input range at slow_cold because it is a
+       small difference of two bias-tracking currents.
+     - blocks thd at slow_cold
+     - The level servo (xschem/level.sch) holds N2 at 3/4 of VDDA by
+       trimming part of the equalizer's bleed.
+     - thd.thd_db at every corner, receiver.n2_headroom_v (row
+       n2_headroom), level_loop.phase_margin_deg (row level_stability).
+   * - R7
+     - The added code gave 2 LSB at fast_hot with the small diode.
+     - blocks code_error
+     - The sequencer holds the search result as it is.
+     - receiver.code_error_lsb at every corner; ``make diode-scan``
+       (doc/diode_scan.rst).
+   * - R8
+     - The bleeds, the sink and its gate filter carry half the noise power.
+     - misses the noise stretch row
+     - The sink's gate filter has 6 pF in place of 2 pF, and part of the
+       equalizer's bleed moved into the degenerated trim. The per-device
+       table is in doc/design.rst.
+     - noise.inoise_na at every corner. The stretch row stays open.
+   * - R9
+     - The step source's loop had no stability row.
+     - risks the calibration step
+     - R_z raised to 75 kOhm, tail and C_c halved.
+     - step_loop.phase_margin_deg at every corner (row
+       step_source_stability).
+
+The design moved away from the plan in these places, each for a reason
+recorded in doc/failures.rst: the equalizer has a cascode M4 with the bleed
+at its source, the sink is cascoded, the bank spans 1.2 to 8.5 pF with
+r = 1.065, a level servo holds N2, and the sequencer holds the search result
+without adding a code.

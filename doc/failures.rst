@@ -237,6 +237,18 @@ weights of two trials (tcl/measure.tcl, held_noise), which gives 122 uV for
 the channel at that point against 197 uV before. The row still misses with
 the small diode, see signoff/pending.
 
+Trials drift within a calibration
+---------------------------------
+
+The first version of the tail measurement ran two trials in one transient,
+at the calibrated code and the next. With the same code in both trials (tt,
+0.52 pF diode, schematic) the second read 128 uV higher than the first, about
+a third of one code's tail with that diode, so the tail is now taken from two
+runs that each start from the operating point. The same drift acts between
+the bits of a real calibration. Its cause is not found yet. The step source's
+slow start (above) and charge left on the sampler's capacitors are the first
+candidates.
+
 Bias generator and output buffer
 --------------------------------
 

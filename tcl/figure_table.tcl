@@ -108,7 +108,7 @@ set body ""
 if {$mode eq "crossings"} {
     lassign [lrange $argv 3 end] corners runs
     set title "Figures at the crossings"
-    set intro "Each figure as the run printed it, on the schematic, one column for each crossing."
+    set intro "Each figure as the run printed it, one column for each crossing, with lna, eq and ceq_bank simulated from their extracted layouts and the other blocks from their schematics."
     foreach run $runs {
         lassign [split_run $run] bench parameter value
         set results {}
@@ -133,7 +133,7 @@ if {$mode eq "crossings"} {
 } elseif {$mode eq "mismatch"} {
     lassign [lrange $argv 3 end] corner samples runs names
     set title "Receiver under mismatch"
-    set intro "Each figure as the run printed it, on the schematic at $corner, nominal and under mismatch with the fixed seeds of signoff."
+    set intro "Each figure as the run printed it at $corner, nominal and under mismatch with the fixed seeds of signoff, with lna, eq and ceq_bank simulated from their extracted layouts and the other blocks from their schematics."
     foreach run $runs {
         lassign [split_run $run] bench parameter value
         set rows {}
@@ -150,7 +150,7 @@ if {$mode eq "crossings"} {
 } elseif {$mode eq "scan"} {
     lassign [lrange $argv 3 end] corner bench parameter values names
     set title "Calibration over a diode scan"
-    set intro "Each figure as the run printed it at $corner, one row for each value of $parameter."
+    set intro "Each figure as the run printed it at $corner, one row for each value of $parameter, with lna, eq and ceq_bank simulated from their extracted layouts and the other blocks from their schematics."
     set rows {}
     foreach value $values {
         lassign [read_run [find_run $out $bench $corner $parameter $value 0]] figures reason

@@ -253,7 +253,8 @@ proc measure::phase_margin {freqs mags phases_deg} {
 
 # Noise
 
-proc measure::integrate_noise {freqs density f1 f2} {
+# A noise spectrum and a band inside it, checked; returns the four as numbers
+proc measure::spectrum {freqs density f1 f2} {
     set freqs [numbers freqs $freqs 2]
     set density [numbers density $density 2]
     same_length freqs $freqs density $density
@@ -267,6 +268,11 @@ proc measure::integrate_noise {freqs density f1 f2} {
     }
     covers $freqs $f1 f1
     covers $freqs $f2 f2
+    return [list $freqs $density $f1 $f2]
+}
+
+proc measure::integrate_noise {freqs density f1 f2} {
+    lassign [spectrum $freqs $density $f1 $f2] freqs density f1 f2
 
     # Each segment is d(f) = d0 (f/f0)^slope, so d^2 integrates in closed form.
     set total 0.0
@@ -313,18 +319,7 @@ proc measure::sampled_noise {freqs density tau f1 f2} {
 # over a linear grid, so that noise common to holds close in time cancels as it does in the
 # circuit. Each hold is a list {time weight tau}.
 proc measure::held_noise {freqs density holds f1 f2 points} {
-    set freqs [numbers freqs $freqs 2]
-    set density [numbers density $density 2]
-    same_length freqs $freqs density $density
-    positive freqs $freqs
-    increasing freqs $freqs
-    set f1 [number f1 $f1]
-    set f2 [number f2 $f2]
-    if {$f1 >= $f2} {
-        error "band $f1 to $f2 is empty"
-    }
-    covers $freqs $f1 f1
-    covers $freqs $f2 f2
+    lassign [spectrum $freqs $density $f1 $f2] freqs density f1 f2
     if {![string is integer -strict $points] || $points < 2} {
         error "points must be a whole number of at least 2, not '$points'"
     }

@@ -13,8 +13,11 @@ foreach name {code best_code zt_10meg_dbohm flatness_db bw_mhz cal_time_us} {
     puts "$name = $value"
 }
 set code [expr {int($figure(code))}]
-foreach file [list ac_$code.txt ac_16.txt] {
-    if {![file exists [file join $run $file]]} { error "missing [file join $run $file]" }
+# The calibrated code and the reset code both run in the search's coarse pass
+set calibrated [file join $run ac_search_coarse$code.txt]
+set reset [file join $run ac_search_coarse16.txt]
+foreach file [list $calibrated $reset] {
+    if {![file exists $file]} { error "missing $file" }
 }
 
 set script [file join $run plot.gp]
@@ -26,9 +29,9 @@ puts $handle "set xrange \[1e5:1e9\]"
 puts $handle "set xlabel 'Frequency (Hz)'"
 puts $handle "set ylabel 'Transimpedance (dBOhm)'"
 puts $handle "set grid"
-puts $handle "set title 'Schematic, tt, 2.0 pF diode: calibrated code $code against reset code 16'"
-puts $handle "plot '[file join $run ac_$code.txt]' using 1:(20*log10(\$2)) with lines lw 2 title 'code $code (calibrated)', \\"
-puts $handle "     '[file join $run ac_16.txt]' using 1:(20*log10(\$2)) with lines dt 2 title 'code 16 (reset)'"
+puts $handle "set title 'tt, 2.0 pF diode, lna, eq and bank extracted: calibrated code $code against reset code 16'"
+puts $handle "plot '$calibrated' using 1:(20*log10(\$2)) with lines lw 2 title 'code $code (calibrated)', \\"
+puts $handle "     '$reset' using 1:(20*log10(\$2)) with lines dt 2 title 'code 16 (reset)'"
 close $handle
 exec gnuplot $script
 puts "wrote $png"
