@@ -20,7 +20,7 @@ signoff: all layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Calibrate at typical with the large diode, print the code and figures, plot the response
-demo: all
+demo: all layout
 	bash .ci/install
 	signoff sim signoff/receiver.toml receiver --corner tt --at cpd=2e-12 --out build/demo
 	tclsh tcl/plot_response.tcl build/demo doc/response_tt.png
@@ -50,7 +50,7 @@ crossing_sim = signoff sim bench/crossings.toml $(3) --corner $(1) --samples 0 $
   --out build/crossings/$(1)-$(2) > build/crossings/$(1)-$(2).log 2>&1 \
   || echo "signoff sim exited with $$?" >> build/crossings/$(1)-$(2).log
 
-crossings: all
+crossings: all layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
@@ -74,7 +74,7 @@ diode-scan: all layout
 	tclsh tcl/figure_table.tcl scan "make diode-scan" build/diode_scan/runs tt receiver cpd \
 	  "$(SCAN_CPD)" "code best_code code_error_lsb flatness_db" > doc/diode_scan.rst
 
-mismatch: all
+mismatch: all layout
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	CALIBRATION_ONLY=1 signoff sim signoff/receiver.toml receiver --corner tt --samples 10 --at cpd=5.2e-13,2e-12 -j $(RECORD_JOBS) \

@@ -47,7 +47,7 @@ RST_N is low it gets 10 uA more, so it settles within the power-up time, and
 while CAL_ON is high a transmission gate holds its output, so it cannot
 answer the calibration step.
 
-.. list-table:: N2 at rest on the schematic, code 27, 2.0 pF diode
+.. list-table:: N2 at rest (.op on the schematic, code 27, 2.0 pF diode) and the buffer's input-pair margin (receiver bench of the sign-off run, lna, eq and ceq_bank extracted)
    :header-rows: 1
 
    * - Corner
@@ -57,7 +57,7 @@ answer the calibration step.
    * - tt
      - 1.20 V
      - 0.92 V
-     - 58 mV
+     - 57 mV
    * - slow_cold
      - 1.08 V
      - 0.83 V
@@ -65,8 +65,10 @@ answer the calibration step.
    * - fast_hot
      - 1.32 V
      - 1.03 V
-     -
+     - 21 mV
 
+At fast_hot the window is narrow from both sides: M4's gate sits on VDDA, so X
+rises with the supply, and N2 must stay a saturation voltage above X.
 The OTA's own systematic offset keeps N2 about 20 mV above its target.
 
 C_eq bank
@@ -144,23 +146,44 @@ auto-zero. One code's tail is the change of P - M after JOIN between one trial
 at the calibrated code and one at the next code. The row asks that tail to
 reach the comparator's 150 uV offset limit plus 3 sigma.
 
-.. list-table:: Decision estimate on the schematic
+.. list-table:: Decision estimate, receiver bench of the sign-off run (lna, eq and ceq_bank extracted)
    :header-rows: 1
 
    * - Case
      - One code's tail
-     - Channel noise in P - M
      - Total sigma
      - Tail / (150 uV + 3 sigma)
-   * - tt, 0.52 pF diode, code 2
-     - 423 uV
-     - 122 uV
-     - 177 uV
-     - 0.62
+   * - tt, 2.0 pF
+     - 1001 uV
+     - 205 uV
+     - 1.31
+   * - tt, 0.52 pF
+     - 449 uV
+     - 180 uV
+     - 0.65
+   * - slow_cold, 2.0 pF
+     - 822 uV
+     - 180 uV
+     - 1.19
+   * - slow_cold, 0.52 pF
+     - 309 uV
+     - 155 uV
+     - 0.50
+   * - fast_hot, 2.0 pF
+     - 1364 uV
+     - 218 uV
+     - 1.70
+   * - fast_hot, 0.52 pF
+     - 761 uV
+     - 198 uV
+     - 1.02
 
-With the small diode one code moves P - M by only about 0.4 mV, which is
-comparable to 3 sigma, so a decision one code from the null is not reliable
-on silicon. The large diode gives about twice the tail.
+With the small diode one code moves P - M by only 0.3 to 0.45 mV at tt and
+slow_cold, which is comparable to 3 sigma, so a decision one code from the null
+is not reliable on silicon there. The large diode gives two to three times the
+tail. The preamplifier's share (120 uV after the auto-zero) and the channel's
+share in P - M (105 to 165 uV) are of the same size, so both the tail and the
+preamplifier's noise have to change to close the row.
 
 Benches
 -------
@@ -223,9 +246,10 @@ them by hand. Each has a configuration of kind analog in signoff/ with DRC,
 LVS and one row on the block alone. The receiver simulates them from Magic's
 extraction (C only), with each device's fingers joined into one instance by
 tcl/merge_fingers.tcl. That keeps every net and capacitor and cuts the
-channel's device count from about 850 to about 600, which halves the
-calibration transient. The other blocks are still schematics with estimated
-wire loads on the nets that leave the drawn blocks.
+channel's device count from about 850 to about 600. With the fingers apart a
+calibration transient at tt took about 18 CPU-minutes with 0.1 ns steps. The
+other blocks are still schematics with estimated wire loads on the nets that
+leave the drawn blocks.
 
 .. list-table::
    :header-rows: 1

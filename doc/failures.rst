@@ -438,3 +438,17 @@ ngspice hung, because its Icarus interface packs each port into one 32-bit
 word (24 bits worked, 40 did not). The wrapper now has one input vector and
 two output vectors of 32 and 16 bits. Icarus keeps ports in declaration
 order, so the reordering that Verilator would bring does not arise.
+
+CI time with the drawn blocks
+-----------------------------
+
+Magic extracts each finger as a device of its own, which took the channel
+from about 560 to about 850 devices, and a calibration transient at tt from
+about 9 to about 18 CPU-minutes with 0.1 ns steps. The receiver now simulates
+the extractions with each device's fingers joined (tcl/merge_fingers.tcl),
+and the benches that only need the flattest code find it in two passes of 15
+.ac runs instead of 32. With that and 0.2 ns steps the first full sign-off
+run took 227 CPU-minutes, against about 180 that a two-core machine can spend
+within CI's time. The calibration transients and the comparator bench now
+take steps of up to 0.3 ns, and the next run took 183 CPU-minutes. The codes
+of the six calibration runs were the same at 0.2 and 0.3 ns.
