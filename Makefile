@@ -38,7 +38,7 @@ reltol-check: all layout
 RECORD_JOBS ?= 2
 
 CROSSINGS := fast_hot_low_supply slow_hot_low_supply slow_bcs_cold_low_supply fast_wcs_cold_high_supply
-CROSSING_BLOCKS := comparator buffer_loop bias_startup step_loop
+CROSSING_BLOCKS := comparator buffer_loop bias_startup step_loop level_loop
 DIODES := cpd=5.2e-13 cpd=2e-12
 
 .PHONY: crossings mismatch diode-scan

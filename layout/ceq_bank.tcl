@@ -1,19 +1,6 @@
 # C_eq bank layout, run by make in build/layout: writes ceq_bank.gds
 
-set cmin_ff 1200.0
-set ratio 1.065
-set cells 31
-set area_ff 1.5
-set edge_ff 0.04
-set switch_um 1.5
-set wiring_ff 150.0
-
-# sizes as xschem/ceq_bank.tcl computes them
-proc side {cap_ff} {
-    global area_ff edge_ff
-    set root [expr {sqrt(16.0 * $edge_ff * $edge_ff + 4.0 * $area_ff * $cap_ff)}]
-    return [format %.2f [expr {(-4.0 * $edge_ff + $root) / (2.0 * $area_ff)}]]
-}
+source [file join [file dirname [file normalize [info script]]] .. xschem ceq_bank_sizes.tcl]
 
 # rows of the floorplan (um)
 set plate_gap 1.0

@@ -1,22 +1,7 @@
 #!/usr/bin/env tclsh
 # Writes ceq_bank.sch: run `tclsh xschem/ceq_bank.tcl` after changing the bank's numbers
 
-set cmin_ff 1200.0
-set ratio 1.065
-set cells 31
-set area_ff 1.5
-set edge_ff 0.04
-set switch_um 1.5
-
-# The drawn bank adds about 170 fF at code 0 (off cells' bottom plates and the SRC strap),
-# so the fixed capacitor is drawn 150 fF short of C_min.
-set wiring_ff 150.0
-
-proc side {cap_ff} {
-    global area_ff edge_ff
-    set root [expr {sqrt(16.0 * $edge_ff * $edge_ff + 4.0 * $area_ff * $cap_ff)}]
-    return [expr {(-4.0 * $edge_ff + $root) / (2.0 * $area_ff)}]
-}
+source [file join [file dirname [info script]] ceq_bank_sizes.tcl]
 
 proc um {value} { return [format %.2fu $value] }
 
