@@ -237,6 +237,31 @@ weights of two trials (tcl/measure.tcl, held_noise), which gives 122 uV for
 the channel at that point against 197 uV before. The row still misses with
 the small diode, see signoff/pending.
 
+Attempts on the decision margin with the 0.52 pF diode (tail over the 150 uV
+offset limit plus 3 sigma, levels and trials of the receiver bench at a fixed
+code on the schematic; the sign-off run gives the same cases 0.50 and 0.65 with
+the blocks extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - slow_cold, code 2
+     - tt, code 3
+   * - As built: early hold about 15 ns after its edge
+     - 300 uV tail, sigma 153 uV, 0.49
+     - 433 uV tail, sigma 177 uV, 0.63
+   * - 1: early hold about 9 ns after its edge (bypass RC 12 um and hold RC
+       24 um of rhigh in place of 20 and 40 um), estimate with the holds at 9 ns
+     - 601 uV, 153 uV, 0.99
+     - 692 uV, 178 uV, 1.01
+
+The small diode's input pole is about 11 ns, so an earlier early hold catches
+much more of its tail, while sigma hardly moves. Attempt 1 is not in the design
+yet: it changes every decision, so it needs the calibration runs at every
+corner, the comparator bench and the recorded scans again before it can be
+taken. The large diode's tail shrinks a little with it.
+
 Trials drift within a calibration
 ---------------------------------
 
