@@ -67,9 +67,9 @@ answer the calibration step.
      - 1.03 V
      - 21 mV
 
-At fast_hot the window is narrow from both sides: M4's gate sits on VDDA, so X
-rises with the supply, and N2 must stay a saturation voltage above X.
-The OTA's own systematic offset keeps N2 about 20 mV above its target.
+At fast_hot the window is narrow from both sides, because M4's gate sits on
+VDDA, so X rises with the supply and N2 must stay a saturation voltage above
+X. The OTA's own systematic offset keeps N2 about 20 mV above its target.
 
 C_eq bank
 ---------
@@ -211,7 +211,7 @@ most 0.2 ns steps, which moves a held tail by about 2 % against 0.1 ns, and
    * - receiver
      - calibration from reset release, released a quarter period after a
        clock edge, then the code search: code, code error, transimpedance,
-       bandwidth, flatness, power; at the calibrated code the levels and
+       bandwidth, flatness, power, and at the calibrated code the levels and
        flatness with 2 uA of light, .noise at OUT and one trial at that code
        and the next for the decision estimate
    * - sweep

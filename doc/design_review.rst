@@ -190,7 +190,9 @@ where it stands. "Open" rows are on signoff/pending.
      - blocks code_error
      - The sequencer holds the search result as it is.
      - receiver.code_error_lsb at every corner; ``make diode-scan``
-       (doc/diode_scan.rst).
+       (doc/diode_scan.rst): over one code step in ten steps at tt the
+       code lands on the flattest code or one below it (6 of 20 points),
+       never further.
    * - R8
      - The bleeds, the sink and its gate filter carry half the noise power.
      - misses the noise stretch row

@@ -175,9 +175,10 @@ With the small diode at fast_hot the search found 6, the sequencer gave 7
 and the flattest code was 5, one beyond the 1 LSB row. In the first circuit's
 six corner runs the search alone landed on the flattest code or one from it,
 while the added code helped only at tt with the large diode. The sequencer
-now holds the search result as it is. The recorded diode scan
-(``make diode-scan``, doc/diode_scan.rst) and the corner runs of the sign-off
-show where the search lands in this design.
+now holds the search result as it is. In the recorded diode scan at tt
+(``make diode-scan``, doc/diode_scan.rst) the code lands on the flattest code
+in 14 of 20 points and one below it in the other 6, and every corner run of
+the sign-off is within one code.
 
 C_eq bank after extraction
 --------------------------
@@ -238,9 +239,9 @@ the channel at that point against 197 uV before. The row still misses with
 the small diode, see signoff/pending.
 
 Attempts on the decision margin with the 0.52 pF diode (tail over the 150 uV
-offset limit plus 3 sigma, levels and trials of the receiver bench at a fixed
-code on the schematic; the sign-off run gives the same cases 0.50 and 0.65 with
-the blocks extracted):
+offset limit plus 3 sigma, from the levels and trials of the receiver bench at
+a fixed code on the schematic). The sign-off run gives the same cases 0.50 and
+0.65 with the blocks extracted.
 
 .. list-table::
    :header-rows: 1
@@ -477,3 +478,19 @@ run took 227 CPU-minutes, against about 180 that a two-core machine can spend
 within CI's time. The calibration transients and the comparator bench now
 take steps of up to 0.3 ns, and the next run took 183 CPU-minutes. The codes
 of the six calibration runs were the same at 0.2 and 0.3 ns.
+
+Crossings
+---------
+
+``make crossings`` (doc/crossings.rst) found three cases that the sign-off
+corners do not show. At 105 C and 1.08 V, with fast or slow devices, the bias
+current is at its highest while the supply is at its lowest. N2 and SRC are
+then squeezed from both sides, the buffer's input pair and the sink leave
+saturation, THD falls to -32.7 dB, and the large diode calibrates to code 31
+against a flattest code of 28 or 29 with 1.3 dB of flatness. Slow devices with
+bcs passives at -40 C give -35.7 dB of THD. Fast devices with wcs passives at
+1.32 V and -40 C run the level servo out of range with its trim off, so N2 sits
+at 1.045 V, although the channel still calibrates within one code. None of these
+is mended yet, and all three are listed in signoff/pending. A bias current that
+holds over temperature, or a level servo whose trim can also take current away,
+would address the first and the last.

@@ -103,10 +103,24 @@ The equalized response at tt with the 2.0 pF diode, from the receiver run of the
 
 ![Response](doc/response_tt.png)
 
-Recorded outside CI (make targets, with lna, eq and ceq_bank extracted): the crossings of the
-specification's ranges in [doc/crossings.rst](doc/crossings.rst), 10 mismatch samples at tt in
-[doc/mismatch.rst](doc/mismatch.rst), and the diode scan over one code step in
-[doc/diode_scan.rst](doc/diode_scan.rst).
+Recorded outside CI, with lna, eq and ceq_bank extracted:
+
+- [doc/crossings.rst](doc/crossings.rst) (`make crossings`): the block benches, the receiver and
+  THD at four crossings of the specification's ranges. At 105 C and 1.08 V, with fast or slow
+  devices, the channel misses: the large diode calibrates to code 31 against a flattest code of 28
+  or 29, flatness is 1.2 to 1.3 dB, THD is -32.7 dB, and the buffer's input pair and the sink leave
+  saturation. Slow devices with bcs passives at -40 C give -35.7 dB of THD, and fast devices with
+  wcs passives at 1.32 V and -40 C run the level servo out of range. These cases are listed in
+  signoff/pending and described in doc/failures.rst.
+- [doc/mismatch.rst](doc/mismatch.rst) (`make mismatch`): calibration at tt under 10 fixed-seed
+  mismatch samples with both diodes. @MISMATCH@
+- [doc/diode_scan.rst](doc/diode_scan.rst) (`make diode-scan`): calibration at tt with each diode
+  scaled over one code step in ten steps. The calibrated code lands on the flattest code or one below
+  it (6 of the 20 points), never further, so the sequencer keeps the search result without an
+  added code.
+
+Some runs of the mismatch and scan targets hit signoff's 30-minute limit on the loaded machine and
+were run again into subfolders of the same run folder, which the tables read first.
 
 ## Layout
 
@@ -153,7 +167,7 @@ gnuplot.
 | OUT | analog out | to the ADC and slicer, 2 pF, at about 3/4 of VDDA (0.92 V at 1.2 V) |
 | VREF | analog in | 0.6 V reference, sets the calibration step only |
 | CLK | in | 20 MHz, 50 % duty |
-| RST_N | in | low holds reset and lets the bias filters and the level servo settle fast, release starts calibration; keep it low until 2 us after VDDA is in range, and release it away from a rising CLK edge |
+| RST_N | in | low holds reset and lets the bias filters and the level servo settle fast, and its release starts calibration. Keep it low until 2 us after VDDA is in range, and release it away from a rising CLK edge |
 | CAL_EN | in | 1 calibrates after reset, 0 takes the code from CODE_IN |
 | CODE_IN[4:0] | in | code in pin mode |
 | CODE[4:0], CAL_DONE | out | code in use, and high once it is final |
