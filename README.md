@@ -113,7 +113,8 @@ Recorded outside CI, with lna, eq and ceq_bank extracted:
   wcs passives at 1.32 V and -40 C run the level servo out of range. These cases are listed in
   signoff/pending and described in doc/failures.rst.
 - [doc/mismatch.rst](doc/mismatch.rst) (`make mismatch`): calibration at tt under 10 fixed-seed
-  mismatch samples with both diodes. @MISMATCH@
+  mismatch samples with both diodes. Every sample calibrates within one code of its flattest code
+  (0 or 1 LSB), with 0.42 dB of flatness at worst.
 - [doc/diode_scan.rst](doc/diode_scan.rst) (`make diode-scan`): calibration at tt with each diode
   scaled over one code step in ten steps. The calibrated code lands on the flattest code or one below
   it (6 of the 20 points), never further, so the sequencer keeps the search result without an
