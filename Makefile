@@ -45,10 +45,12 @@ DIODES := cpd=5.2e-13 cpd=2e-12
 
 , := ,
 space := $(subst ,, )
-# crossing_sim CORNER, GROUP, BENCHES, OPTIONS: one signoff sim with its log beside its runs
-crossing_sim = signoff sim bench/crossings.toml $(3) --corner $(1) --samples 0 $(4) -j $(RECORD_JOBS) \
-  --out build/crossings/$(1)-$(2) > build/crossings/$(1)-$(2).log 2>&1 \
-  || echo "signoff sim exited with $$?" >> build/crossings/$(1)-$(2).log
+# record_sim OUT, ARGUMENTS: one signoff sim with its log beside its runs
+record_sim = signoff sim $(2) -j $(RECORD_JOBS) --out $(1) > $(1).log 2>&1 \
+  || echo "signoff sim exited with $$?" >> $(1).log
+
+# crossing_sim CORNER, GROUP, BENCHES, OPTIONS
+crossing_sim = $(call record_sim,build/crossings/$(1)-$(2),bench/crossings.toml $(3) --corner $(1) --samples 0 $(4))
 
 crossings: all layout
 	rm -rf build/crossings
@@ -68,18 +70,16 @@ SCAN_CPD := $(shell tclsh tcl/diode_scan.tcl 5.2e-13 2e-12)
 diode-scan: all layout
 	rm -rf build/diode_scan
 	mkdir -p build/diode_scan
-	CALIBRATION_ONLY=1 signoff sim signoff/receiver.toml receiver --corner tt --at cpd=$(subst $(space),$(,),$(SCAN_CPD)) -j $(RECORD_JOBS) \
-	  --out build/diode_scan/runs > build/diode_scan/signoff.log 2>&1 \
-	  || echo "signoff sim exited with $$?" >> build/diode_scan/signoff.log
+	CALIBRATION_ONLY=1 $(call record_sim,build/diode_scan/runs,signoff/receiver.toml receiver --corner tt \
+	  --at cpd=$(subst $(space),$(,),$(SCAN_CPD)))
 	tclsh tcl/figure_table.tcl scan "make diode-scan" build/diode_scan/runs tt receiver cpd \
 	  "$(SCAN_CPD)" "code best_code code_error_lsb flatness_db" > doc/diode_scan.rst
 
 mismatch: all layout
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
-	CALIBRATION_ONLY=1 signoff sim signoff/receiver.toml receiver --corner tt --samples 10 --at cpd=5.2e-13,2e-12 -j $(RECORD_JOBS) \
-	  --out build/mismatch/runs > build/mismatch/signoff.log 2>&1 \
-	  || echo "signoff sim exited with $$?" >> build/mismatch/signoff.log
+	CALIBRATION_ONLY=1 $(call record_sim,build/mismatch/runs,signoff/receiver.toml receiver --corner tt \
+	  --samples 10 --at cpd=5.2e-13$(,)2e-12)
 	tclsh tcl/figure_table.tcl mismatch "make mismatch" build/mismatch/runs tt 10 \
 	  "$(addprefix receiver:,$(DIODES))" "code best_code code_error_lsb flatness_db" > doc/mismatch.rst
 
@@ -142,7 +142,7 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 layout: $(patsubst %,build/layout/%.gds,$(LAYOUTS))
 
 # The receiver simulates each drawn block from Magic's extraction with its fingers joined,
-# which keeps every net and capacitor and halves the device count of the channel.
+# which keeps every net and capacitor and takes the channel from about 850 devices to 600.
 MERGED := $(patsubst %,build/merged/%.spice,$(LAYOUTS))
 
 layout: $(MERGED)

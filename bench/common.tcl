@@ -44,11 +44,16 @@ proc deck_head {title {supply "{vdd}"}} {
     return $text
 }
 
+# T0 to T30 as the benches name them
+proc thermometer {} {
+    set nets {}
+    for {set k 0} {$k < 31} {incr k} { lappend nets t$k }
+    return [join $nets]
+}
+
 # Channel instance with its control nets named as the ports
 proc channel {} {
-    set thermo {}
-    for {set k 0} {$k < 31} {incr k} { lappend thermo t$k }
-    return "xrx in out vref cal_on az step er lr ef lf sela selb join latch [join $thermo] comp rst_n vdda vssa rx_channel\n"
+    return "xrx in out vref cal_on az step er lr ef lf sela selb join latch [thermometer] comp rst_n vdda vssa rx_channel\n"
 }
 
 # Photodiode: iph is its DC photocurrent, light carries the signal (1 V per uA)
@@ -137,13 +142,6 @@ proc run_codes {title name codes {celsius ""}} {
         dict set result $code mags $mags
     }
     return $result
-}
-
-# All 32 codes
-proc sweep_codes {title} {
-    set codes {}
-    for {set code 0} {$code < 32} {incr code} { lappend codes $code }
-    return [run_codes $title sweep $codes]
 }
 
 # The flattest code in two passes, every fourth code and then those around the best,
@@ -236,9 +234,7 @@ proc calibrate {title release stop {supply "{vdd}"}} {
     append text "vrst rstsrc 0 pwl(0 0 $release 0 [expr {$release + 200e-12}] {vddd})\nrrst rstsrc rst_n 300\n"
     append text "vcalen cal_en 0 {vddd}\n"
     for {set bit 0} {$bit < 5} {incr bit} { append text "vci$bit code_in$bit 0 0\n" }
-    set thermo {}
-    for {set k 0} {$k < 31} {incr k} { lappend thermo t$k }
-    append text "xseq clk rst_n cal_en code_in0 code_in1 code_in2 code_in3 code_in4 comp cal_on az step er lr ef lf sela selb join latch [join $thermo] code0 code1 code2 code3 code4 cal_done cal_seq_ctl\n"
+    append text "xseq clk rst_n cal_en code_in0 code_in1 code_in2 code_in3 code_in4 comp cal_on az step er lr ef lf sela selb join latch [thermometer] code0 code1 code2 code3 code4 cal_done cal_seq_ctl\n"
     append text ".control\n"
     append text "save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(out) v(step) v(comp) v(latch) v(xrx.src) v(xrx.xeq.sk) i(vdda) v(xrx.p) v(xrx.m)\n"
     append text "tran 0.1n $stop 0 $::max_step[expr {$supply eq "{vdd}" ? "" : " uic"}]\n"
