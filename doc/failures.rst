@@ -263,6 +263,18 @@ yet: it changes every decision, so it needs the calibration runs at every
 corner, the comparator bench and the recorded scans again before it can be
 taken. The large diode's tail shrinks a little with it.
 
+Sink under light at fast_hot
+----------------------------
+
+With 2 uA of average light, N1 and SRC fall, and at fast_hot the sink's
+cascode MSKC ends 14 mV inside triode while MSK keeps about 125 mV. At
+slow_cold it is the other way round, and MSK keeps only 24 mV. VCS comes from
+a diode (MCD) that does not follow SRC over the corners, so the headroom is
+shared out badly at both ends. Flatness under that light still holds (0.46 dB
+at worst). No attempt has been made yet. A cascode bias that follows SRC, or a
+wider MSKC with less saturation voltage, would mend it, and both need the
+equalizer's layout redrawn. The row is on signoff/pending.
+
 Trials drift within a calibration
 ---------------------------------
 
