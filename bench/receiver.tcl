@@ -4,7 +4,9 @@ source [file join [file dirname [info script]] common.tcl]
 set period 50e-9
 # Released a quarter period after a rising clock edge, away from both edges
 set release 212.5e-9
-set calibration [calibrate "calibration from reset release, cpd $cpd" $release 5.5e-6]
+# CAL_ON falls at 5.2 us. The stop gives the calibration blocks 200 ns to switch off before the
+# last 200 ns, over which the idle power is averaged.
+set calibration [calibrate "calibration from reset release, cpd $cpd" $release 5.6e-6]
 set code [dict get $calibration code]
 set cal_time [dict get $calibration cal_time]
 set power [expr {-[dict get $calibration idd_idle] * $env(SIGNOFF_VDD) * 1e3}]

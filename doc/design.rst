@@ -104,12 +104,20 @@ and 0, and holds the result as it is. The first cut added one code to the
 result, but the search alone lands within one code of the flattest code at
 every corner (doc/failures.rst, "Added code at fast_hot").
 
+RST_N resets the sequencer at once, but its release passes two flops clocked
+by CLK before the schedule below starts. RST_N can therefore rise at any phase
+of the clock. A release that coincides with a rising edge is taken by that
+edge or the next one, which moves the whole schedule by at most one cycle.
+
 .. list-table::
    :header-rows: 1
 
    * - Phase
      - Cycles
      - Action
+   * - Reset release
+     - 2
+     - the synchronizer takes the release, outputs as in reset
    * - Power-up
      - 6
      - CAL_ON high, code 16
@@ -127,8 +135,9 @@ every corner (doc/failures.rst, "Added code at fast_hot").
      - 2
      - the result, CAL_ON low, then CAL_DONE high
 
-That is 99 cycles, 4.95 us at 20 MHz. With CAL_EN low the code follows
-CODE_IN.
+That is 101 cycles. CAL_DONE rises on the 101st rising edge after the
+release, at most 5.05 us later at 20 MHz. With CAL_EN low the code follows
+CODE_IN from the third edge.
 
 Decision noise
 ~~~~~~~~~~~~~~

@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
-// Start-up calibration of the equalizer's C_eq bank. With CAL_EN high at reset
-// release, the sequencer powers up the calibration blocks, auto-zeroes the
-// comparator and runs a 5-bit successive approximation, one step-and-compare
+// Start-up calibration of the equalizer's C_eq bank. RST_N resets it at once,
+// and its release reaches the sequencer through a two-flop synchronizer. With
+// CAL_EN high, the sequencer then powers up the calibration blocks, auto-zeroes
+// the comparator and runs a 5-bit successive approximation, one step-and-compare
 // trial for each of bits 4 to 2 and two summed trials for each of bits 1 and 0.
-// It then holds the result with CAL_DONE until the next reset, while with
-// CAL_EN low the code simply follows CODE_IN.
+// It holds the result with CAL_DONE until the next reset, while with CAL_EN low
+// the code simply follows CODE_IN.
 module cal_seq (
   input  logic        clk,
   input  logic        rst_n,
@@ -38,6 +39,8 @@ module cal_seq (
     START, PIN, POWER_UP, AUTO_ZERO, TRIAL, FINISH, DONE
   } phase_t;
 
+  logic [1:0]  reset_sync;
+  logic        rst_sync_n;
   phase_t      phase, phase_next;
   logic [4:0]  slot, slot_next;
   logic [2:0]  bit_index, bit_next;
@@ -128,11 +131,23 @@ module cal_seq (
     endcase
   end
 
-  // Registers
-  // RST_N has no synchronizer here, because one would shift every cycle of the
-  // schedule. Its release must therefore stay clear of the rising clock edge.
+  // Reset synchronizer
+  // The sequencer leaves reset on the second rising edge after RST_N rises, so
+  // RST_N may be released at any clock phase. A release that races an edge is
+  // taken by that edge or the next one and delays the whole schedule by at most
+  // one cycle.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
+      reset_sync <= '0;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = reset_sync[1];
+
+  // Registers
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
       phase <= START;
       slot <= '0;
       bit_index <= '0;

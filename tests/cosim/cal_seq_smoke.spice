@@ -89,7 +89,7 @@ tran 1n 5.6u
 meas tran supply find v(cal_en) at=1u
 let vmid = supply / 2
 meas tran comp_v find v(comp) at=1u
-meas tran done_low find v(cal_done) at=5.1u
+meas tran done_low find v(cal_done) at=5.2u
 meas tran done_high find v(cal_done) at=5.5u
 meas tran done_time when v(cal_done)=0.6 rise=1
 meas tran reset_code0 find v(code0) at=100n

@@ -57,7 +57,7 @@ foreach {dir expected} $argv {
         fail "$run: code $reset_code and $reset_therm thermometer cells high in reset, expected 16"
     }
 
-    # CAL_DONE rises on the 99th edge after release, 4.925 us plus the bridge delays
+    # CAL_DONE rises on the 101st edge after release, 5.025 us plus the bridge delays
     if {$code != $expected} {
         fail "$run: code $code, expected $expected"
     }
@@ -65,10 +65,10 @@ foreach {dir expected} $argv {
         fail "$run: $therm thermometer cells high, expected $expected"
     }
     if {$done_low > 0.1 * $supply || $done_high < 0.9 * $supply} {
-        fail "$run: CAL_DONE is $done_low V before and $done_high V after edge 99"
+        fail "$run: CAL_DONE is $done_low V before and $done_high V after edge 101"
     }
-    if {$cal_time < 4.92 || $cal_time > 4.94} {
-        fail "$run: CAL_DONE rose $cal_time us after release, expected 4.925 us"
+    if {$cal_time < 5.02 || $cal_time > 5.04} {
+        fail "$run: CAL_DONE rose $cal_time us after release, expected 5.025 us"
     }
     if {$failures == $errors} {
         puts [format "PASS %s: COMP %.2f V, code %d, CAL_DONE after %.4f us, %.2f s of CPU" \

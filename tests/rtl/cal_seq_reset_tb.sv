@@ -34,12 +34,12 @@ module cal_seq_reset_tb;
     #1 check();
     repeat (3) @(posedge clk) #1 check();
 
-    // defined inputs, release away from a clock edge
+    // defined inputs, then the release and a whole calibration
     cal_en = 1'b1;
     code_in = 5'd0;
     comp = 1'b0;
     @(negedge clk) rst_n = 1'b1;
-    repeat (110) @(posedge clk) #1 check();
+    repeat (112) @(posedge clk) #1 check();
 
     $display("unknown_after_reset = %0d", unknown);
     $finish;

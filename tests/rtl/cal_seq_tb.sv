@@ -3,7 +3,7 @@
 // Self-checking testbench of cal_seq against a comparator with a hidden null
 module cal_seq_tb;
 
-  localparam int CAL_CYCLES = 99;
+  localparam int CAL_CYCLES = 101;
   localparam int HOLD_CYCLES = 20;
 
   logic        clk = 1'b0;
@@ -110,7 +110,9 @@ module cal_seq_tb;
   endtask
 
   // Expected schedule of one calibration cycle
-  // Cycle 0 starts at the first rising edge after reset release.
+  // Cycle 0 starts at the first rising edge after reset release. The outputs
+  // keep their reset values over cycles 0 and 1, while the release passes the
+  // reset synchronizer.
   typedef struct packed {
     logic [10:0] controls;
     logic [4:0]  code;
@@ -122,7 +124,7 @@ module cal_seq_tb;
   endfunction
 
   function automatic expectation_t expected_at(input int cycle, input real level);
-    int trial_start[5] = '{10, 23, 36, 49, 73};
+    int trial_start[5] = '{12, 25, 38, 51, 75};
     expectation_t e;
     int decided = 0;
     logic cal_on_e, az_e, step_e, er_e, lr_e, ef_e, lf_e, sela_e, selb_e, join_e, latch_e;
@@ -131,8 +133,8 @@ module cal_seq_tb;
     e.code = 5'd16;
     e.done = 1'b0;
 
-    cal_on_e = cycle <= 96;
-    az_e = between(cycle, 6, 9);
+    cal_on_e = between(cycle, 2, 98);
+    az_e = between(cycle, 8, 11);
 
     for (int t = 0; t < 5; t++) begin
       int bit_number = 4 - t;
@@ -165,9 +167,9 @@ module cal_seq_tb;
         decided = trial_code;
     end
 
-    if (cycle >= 97)
+    if (cycle >= 99)
       e.code = 5'(decided);
-    e.done = cycle >= 98;
+    e.done = cycle >= 100;
     e.controls = {cal_on_e, az_e, step_e, er_e, lr_e, ef_e, lf_e,
                   sela_e, selb_e, join_e, latch_e};
     return e;
@@ -242,13 +244,15 @@ module cal_seq_tb;
     code_in = 5'd9;
     apply_reset(1'b0);
 
-    @(posedge clk);
-    #10;
-    check_known();
-    if (cal_done !== 1'b1)
-      error("cal_done low after the first edge in pin mode");
-    if (code !== 5'd9)
-      error($sformatf("code %0d after the first edge, expected 9", code));
+    for (int cycle = 0; cycle < 3; cycle++) begin
+      @(posedge clk);
+      #10;
+      check_known();
+      if (cal_done !== (cycle == 2))
+        error($sformatf("cycle %0d: cal_done %b in pin mode", cycle, cal_done));
+      if (code !== ((cycle == 2) ? 5'd9 : 5'd16))
+        error($sformatf("cycle %0d: code %0d in pin mode", cycle, code));
+    end
 
     foreach (values[i]) begin
       code_in = values[i][4:0];
@@ -279,6 +283,86 @@ module cal_seq_tb;
     report("asynchronous reset during calibration");
   endtask
 
+  // Reset release at one clock phase
+  // Cycle 0 is the first rising edge at or after the release. A release between
+  // edges must start the schedule on time, and one exactly at an edge may be
+  // taken one cycle later. Icarus has no setup check, so the edge cases are
+  // races: a write from the process that the edge wakes, a delay that ends on
+  // the edge, and a nonblocking write at the edge.
+  task automatic release_once(input int delay_ps, input bit nonblocking, input real level,
+                              output int shift);
+    expectation_t trace[CAL_CYCLES + HOLD_CYCLES];
+    expectation_t seen, e;
+    realtime first_edge;
+    bit on_edge;
+    int first_on = -1;
+    string name;
+
+    if (nonblocking)
+      name = "nonblocking release at an edge";
+    else
+      name = $sformatf("release %0d ps after an edge", delay_ps);
+    on_edge = nonblocking || delay_ps == 0 || delay_ps == 50000;
+    null_level = level;
+    cal_en = 1'b1;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+
+    first_edge = $realtime + ((delay_ps == 0) ? 0.0 : 50.0);
+    if (nonblocking) begin
+      rst_n <= 1'b1;
+    end else begin
+      if (delay_ps > 0)
+        #(delay_ps / 1000.0);
+      rst_n = 1'b1;
+    end
+
+    for (int cycle = 0; cycle < $size(trace); cycle++) begin
+      #(first_edge + 50.0 * cycle + 10.0 - $realtime);
+      check_known();
+      trace[cycle] = {controls(), code, cal_done};
+      if (first_on < 0 && cal_on === 1'b1)
+        first_on = cycle;
+    end
+
+    shift = first_on - 2;
+    if (first_on < 0 || shift < 0 || shift > (on_edge ? 1 : 0)) begin
+      error($sformatf("%s: cal_on rose at cycle %0d", name, first_on));
+      return;
+    end
+    foreach (trace[cycle]) begin
+      seen = trace[cycle];
+      e = expected_at(cycle - shift, level);
+      if (seen !== e)
+        error($sformatf("%s: cycle %0d: high%s, code %0d, cal_done %b, expected high%s, code %0d, cal_done %b",
+                        name, cycle, control_names(seen.controls), seen.code, seen.done,
+                        control_names(e.controls), e.code, e.done));
+    end
+  endtask
+
+  // Reset release swept over one clock period
+  task automatic run_release_sweep(input real level);
+    int near_edge[9] = '{1, 2, 5, 49500, 49900, 49990, 49995, 49998, 49999};
+    int delays[60];
+    int shift;
+    int shift_count[2] = '{0, 0};
+
+    foreach (delays[i])
+      delays[i] = (i <= 50) ? 1000 * i : near_edge[i - 51];
+
+    foreach (delays[i]) begin
+      release_once(delays[i], 1'b0, level, shift);
+      if (shift == 0 || shift == 1)
+        shift_count[shift]++;
+    end
+    release_once(0, 1'b1, level, shift);
+    if (shift == 0 || shift == 1)
+      shift_count[shift]++;
+
+    report($sformatf("reset release at %0d clock phases: %0d on time, %0d one cycle late",
+                     $size(delays) + 1, shift_count[0], shift_count[1]));
+  endtask
+
   initial begin
     // Power-on reset before the first clock edge
     #3 rst_n = 1'b0;
@@ -298,6 +382,7 @@ module cal_seq_tb;
     run_pin_mode();
     run_abort();
     run_calibration(11.0, "null at code 11 after an aborted run");
+    run_release_sweep(21.3);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish(0);

@@ -119,6 +119,7 @@ Recorded outside CI, with lna, eq and ceq_bank extracted:
   scaled over one code step in ten steps. The calibrated code lands on the flattest code or one below
   it (6 of the 20 points), never further, so the sequencer keeps the search result without an
   added code.
+- [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`): the datasheet, from sign-off and the model.
 
 Some runs of the mismatch and scan targets hit signoff's 30-minute limit on the loaded machine and
 were run again into subfolders of the same run folder, which the tables read first.
@@ -168,7 +169,7 @@ gnuplot.
 | OUT | analog out | to the ADC and slicer, 2 pF, at about 3/4 of VDDA (0.92 V at 1.2 V) |
 | VREF | analog in | 0.6 V reference, sets the calibration step only |
 | CLK | in | 20 MHz, 50 % duty |
-| RST_N | in | low holds reset and lets the bias filters and the level servo settle fast, and its release starts calibration. Keep it low until 2 us after VDDA is in range, and release it away from a rising CLK edge |
+| RST_N | in | low holds reset and lets the bias filters and the level servo settle fast, and its release starts calibration. Keep it low until 2 us after VDDA is in range. The release may come at any CLK phase, because the sequencer takes it through a two-flop synchronizer |
 | CAL_EN | in | 1 calibrates after reset, 0 takes the code from CODE_IN |
 | CODE_IN[4:0] | in | code in pin mode |
 | CODE[4:0], CAL_DONE | out | code in use, and high once it is final |
