@@ -83,6 +83,43 @@ mismatch: all layout
 	tclsh tcl/figure_table.tcl mismatch "make mismatch" build/mismatch/runs tt 10 \
 	  "$(addprefix receiver:,$(DIODES))" "code best_code code_error_lsb flatness_db" > doc/mismatch.rst
 
+# The model's typical parameters for the logic bench and the records: the model bench at tt with
+# the 2.0 pF diode, lna, eq and ceq_bank extracted
+.PHONY: model-params model-records
+
+model-params: all layout
+	rm -rf build/model_params
+	$(call record_sim,build/model_params,signoff/receiver.toml model --corner tt --at cpd=2e-12)
+	cp build/model_params/spec/model/tt_cpd_2e-12/rx_params.sv model/rx_params_tt.sv
+
+# Recorded outside CI, for the datasheet: calibration of the model over diodes from 0.4 to
+# 2.2 pF, its code against temperature (the model bench at each temperature, both diodes) and
+# eye diagrams of PRBS-7 at 125 Mb/s
+MODEL_TEMPERATURES := -40,0,27,65,105
+
+model-records: all layout
+	rm -rf build/model build/model_temperature
+	mkdir -p build/model
+	$(call record_sim,build/model_temperature,signoff/receiver.toml model --corner tt \
+	  --at cpd=5.2e-13$(,)2e-12 --at temp=$(MODEL_TEMPERATURES))
+	tclsh tcl/model_records.tcl model/rx_params_tt.sv build/model_temperature build/model \
+	  "make model-records at commit $$(git rev-parse --short HEAD)"
+
+# The datasheet from a finished sign-off build and the model's records. DATASHEET_RUN names the
+# run that made SIGNOFF_BUILD, for example "bash .ci/run on a clean clone of commit 70b9d13", and
+# the GDS must be the one that run simulated.
+SIGNOFF_BUILD ?= build/signoff
+MODEL_BUILD ?= build/model
+LAYOUT_BUILD ?= $(dir $(patsubst %/,%,$(SIGNOFF_BUILD)))layout
+DATASHEET_RUN ?=
+
+.PHONY: datasheet
+
+datasheet:
+	bash .ci/install
+	tclsh tcl/datasheet.tcl -signoff $(SIGNOFF_BUILD) -model $(MODEL_BUILD) -layout $(LAYOUT_BUILD) \
+	  -python $(PYTHON_EXE) -run "$(DATASHEET_RUN)" -out doc/datasheet.rst -work build/datasheet
+
 netlist: $(NETLISTS)
 
 # Concurrent xschem runs need their own undo store and an existing ~/.xschem.

@@ -243,8 +243,108 @@ most 0.2 ns steps, which moves a held tail by about 2 % against 0.1 ns, and
        cell, bench/step_loop.tcl)
    * - bias_startup
      - the bias from a supply ramp
+   * - model
+     - block runs that fit the channel model, the model's calibration and a
+       10 MHz tone in Icarus, then the transistors at the model's code
    * - logic
-     - the sequencer's reset test in Icarus
+     - the sequencer's reset test, and the self-checking bench around the
+       channel model, in Icarus
+   * - flow
+     - the sequencer through the kit's stock OpenROAD flow, timed at the slow
+       and fast Liberty corners with a 5 % derate
+
+Channel model
+-------------
+
+model/rx_model.sv is a real-number SystemVerilog model of the channel and its
+calibration path, for the logic bench and for records too long for ngspice.
+Icarus has no analog solver, so each block is a section in s that the model
+steps every 0.1 ns with the bilinear transform:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Section
+     - Parameters
+   * - photodiode
+     - 1 / (1 + s / 2 pi f_d)
+     - f_d of the bench diode, 240 or 480 MHz
+   * - input pole
+     - R_in / (1 + s R_in C_T), C_T = C_pd + C_in
+     - R_IN, C_IN
+   * - input stage
+     - -A1 / (1 + s tau_1)
+     - A1, TAU_1
+   * - equalizer
+     - -A2 (1 + s tau_z) / ((1 + s tau_z / G)(1 + s tau_2)),
+       tau_z = R_eq C_eq(code), G = 1 + gm3 R_eq
+     - A2, R_EQ, G_EQ, TAU_2
+   * - C_eq bank
+     - C_eq = C_src + C_par + C_min r^code
+     - C_SRC, C_PAR, C_MIN, RATIO
+   * - buffer
+     - A3 / (1 + b1 s + b2 s^2)
+     - A3, B3_1, B3_2
+
+The step source adds I_STEP at IN while STEP and CAL_ON are high. The sampler
+holds OUT through a 6 ns RC as the circuit does: an early hold follows OUT
+from 5 ns after its control's edge and holds at 15 ns, and a late hold
+follows OUT while its control is high. JOIN averages late-rise with
+early-fall on P and early-rise with late-fall on M, and LATCH compares
+P - M plus the comparator's offset. The model leaves out DC levels, noise and
+the level servo, which is held during calibration. Its flattest code is
+taken from its own response at 40 points a decade, as the benches take the
+transistors'.
+
+The model bench (bench/model.tcl) takes the parameters at each corner from
+runs of the blocks themselves, with lna, eq and ceq_bank extracted. The
+channel runs .ac at codes 8 and 24, and each block's section is fitted to the
+ratio of its own output and input nodes (tcl/fit.tcl, a rational fit
+reweighted by the last denominator). The input pole is fitted from 1 to
+60 MHz with the diode's roll-off divided out. The equalizer is fitted only
+inside the flatness band, 1 to 40 MHz, because the cascode and SRC add poles
+above it that a wider fit folds into the zero. R_eq and C_src come from the
+zero at the two codes and the bank's own capacitance at codes 0, 15 and 30,
+run alone at SRC's level. G uses M3's gm from the operating point, because
+the source pole lies far above the band. I_STEP is the step source's current
+into IN's level with STEP high. The bench then calibrates the model with the
+sequencer, drives a 1 uA tone at 10 MHz at the code it holds and compares
+the tone's amplitude with the transistors' transimpedance at the same code
+(model.zt_error_db). A typical parameter set, made by ``make model-params``,
+is committed as model/rx_params_tt.sv for the logic bench and the records.
+
+.. list-table:: Model bench at tt, 2.0 pF diode, lna, eq and ceq_bank extracted (``make model-params``)
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - Transimpedance at 10 MHz, code 26
+     - 81.68 dBOhm
+     - 81.63 dBOhm
+   * - Calibrated code
+     - 26
+     - 26 or 27 in the sign-off runs
+   * - Flattest code
+     - 27
+     - 27
+
+Like the transistors, the model's calibration lands on its flattest code or
+one below it.
+
+Logic bench
+-----------
+
+The sequencer's self-checking bench (tests/rtl/cal_seq_model_tb.sv, run by
+bench/logic.tcl) drives the model's code from the sequencer and lets the
+model's comparator answer. Each case releases reset and follows the
+calibration cycle by cycle at the falling edge. The controls must match the
+schedule's table from the first cycle with CAL_ON high, each trial's code
+must be the decisions so far plus its bit, CAL_DONE must rise in cycle 98,
+no output may be unknown, and the final code must lie within one code of the
+model's flattest code. The cases are both diodes at comparator offsets of
+-150, 0 and +150 uV, and seven diodes from 0.4 to 2.2 pF without offset.
 
 Layout
 ------

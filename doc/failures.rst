@@ -506,3 +506,28 @@ at 1.045 V, although the channel still calibrates within one code. None of these
 is mended yet, and all three are listed in signoff/pending. A bias current that
 holds over temperature, or a level servo whose trim can also take current away,
 would address the first and the last.
+
+Model fit of the equalizer
+--------------------------
+
+The first fit of the equalizer's section ran from 1 to 300 MHz with one zero
+and two poles. It folded the cascode's and SRC's poles into the zero, so the
+model's zero sat about three codes low and its flattest code at tt was 30
+against the transistors' 27, with the 10 MHz figure still within 0.2 dB. The
+fit now stays inside the flatness band (1 to 40 MHz), and G = 1 + gm3 R_eq
+comes from M3's gm at the operating point, because the source pole lies far
+above the band. A first try that took G from the slope of the pole against
+the code gave a negative G at fast_hot. The model's flattest code is now
+within one code of the transistors' at all three corners on the schematic.
+
+Model calibration with development parameters
+---------------------------------------------
+
+The logic bench was first run with parameters fitted on the schematic at tt,
+before model/rx_params_tt.sv existed. Two of its 13 cases then ended two codes
+below the model's flattest code: the 0.52 pF diode with a comparator offset of
+-150 uV (code 5 against 7), and a 0.4 pF diode without offset (code 1 against
+3). With the committed parameters, fitted with lna, eq and ceq_bank extracted,
+every case ends exactly one code below its flattest code. The small diode's
+decision is therefore close to the edge of the one-code window in the model
+as on the transistors (decision_snr in signoff/pending).

@@ -440,26 +440,8 @@ proc measure::settle_time {times values fraction} {
     return [expr {$t0 + ($t1 - $t0) * ($d0 - $edge) / ($d0 - $d1)}]
 }
 
-proc measure::thd_db {times values f0 periods harmonics} {
-    lassign [transient $times $values] times values
-    set f0 [number f0 $f0]
-    positive f0 $f0
-    if {![string is integer -strict $periods] || $periods < 1} {
-        error "periods must be a positive integer, not '$periods'"
-    }
-    if {![string is integer -strict $harmonics] || $harmonics < 2} {
-        error "harmonics must be an integer of 2 or more, not '$harmonics'"
-    }
-
-    set stop [lindex $times end]
-    set start [expr {$stop - $periods / $f0}]
-    if {$start < [lindex $times 0]} {
-        error "$periods periods of $f0 Hz need data from $start s, which starts at [lindex $times 0] s"
-    }
-
-    # Uniform resampling, at least 64 points a period and 4 per top harmonic
-    set per_period [expr {max(64, 4 * $harmonics)}]
-    set count [expr {$per_period * $periods}]
+# count samples from start on, evenly spaced up to stop, by linear interpolation
+proc measure::resample {times values start stop count} {
     set dt [expr {($stop - $start) / $count}]
     set samples {}
     set i [segment $times $start "window start"]
@@ -475,21 +457,64 @@ proc measure::thd_db {times values f0 periods harmonics} {
         set vb [lindex $values $i+1]
         lappend samples [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
     }
+    return $samples
+}
+
+# The last periods of a record, checked: returns its start time
+proc measure::last_periods {times f0 periods} {
+    positive f0 $f0
+    if {![string is integer -strict $periods] || $periods < 1} {
+        error "periods must be a positive integer, not '$periods'"
+    }
+    set start [expr {[lindex $times end] - $periods / $f0}]
+    if {$start < [lindex $times 0]} {
+        error "$periods periods of $f0 Hz need data from $start s, which starts at [lindex $times 0] s"
+    }
+    return $start
+}
+
+# Amplitude of the tone at f0 over the last whole periods, by its DFT bin
+proc measure::tone_amplitude {times values f0 periods} {
+    lassign [transient $times $values] times values
+    set f0 [number f0 $f0]
+    set start [last_periods $times $f0 $periods]
+    set count [expr {64 * $periods}]
+    return [bin_amplitude [resample $times $values $start [lindex $times end] $count] $periods]
+}
+
+# Amplitude of a sine with the given number of cycles in the samples, from its DFT bin
+proc measure::bin_amplitude {samples cycles} {
+    set count [llength $samples]
+    set w [expr {2.0 * acos(-1.0) * $cycles / $count}]
+    set re 0.0
+    set im 0.0
+    set n 0
+    foreach x $samples {
+        set re [expr {$re + $x * cos($w * $n)}]
+        set im [expr {$im - $x * sin($w * $n)}]
+        incr n
+    }
+    return [expr {2.0 * hypot($re, $im) / $count}]
+}
+
+proc measure::thd_db {times values f0 periods harmonics} {
+    lassign [transient $times $values] times values
+    set f0 [number f0 $f0]
+    if {![string is integer -strict $harmonics] || $harmonics < 2} {
+        error "harmonics must be an integer of 2 or more, not '$harmonics'"
+    }
+    set start [last_periods $times $f0 $periods]
+    set stop [lindex $times end]
+
+    # Uniform resampling, at least 64 points a period and 4 per top harmonic
+    set per_period [expr {max(64, 4 * $harmonics)}]
+    set count [expr {$per_period * $periods}]
+    set samples [resample $times $values $start $stop $count]
 
     # DFT at each harmonic
-    set pi [expr {acos(-1.0)}]
     set power 0.0
     for {set k 1} {$k <= $harmonics} {incr k} {
-        set w [expr {2.0 * $pi * $k * $periods / $count}]
-        set re 0.0
-        set im 0.0
-        set n 0
-        foreach x $samples {
-            set re [expr {$re + $x * cos($w * $n)}]
-            set im [expr {$im - $x * sin($w * $n)}]
-            incr n
-        }
-        set amplitude [expr {2.0 * hypot($re, $im) / $count}]
+        set amplitude [bin_amplitude $samples [expr {$k * $periods}]]
         if {$k == 1} {
             set fundamental $amplitude
         } else {
@@ -571,4 +596,61 @@ proc measure::offset {inputs decisions} {
         error "decisions change from 1 to 0 as the input rises"
     }
     return [expr {([lindex $below 0] + [lindex $above 0]) / 2.0}]
+}
+
+# Eye of a sampled NRZ record: samples and the bit being sent at each, per_ui samples a unit
+# interval. The channel's delay is unknown, so each delay up to four unit intervals is tried.
+# Returns height, the largest gap between the lowest one and the highest zero, and width, the
+# open run around it in unit intervals.
+proc measure::eye {samples bits per_ui} {
+    set samples [numbers samples $samples]
+    same_length samples $samples bits $bits
+    if {![string is integer -strict $per_ui] || $per_ui < 2} {
+        error "per_ui must be an integer of 2 or more, not '$per_ui'"
+    }
+    set units [expr {[llength $samples] / $per_ui}]
+    set delays 4
+    if {$units < $delays + 8} {
+        error "$units unit intervals are too few for an eye"
+    }
+    set sent {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set bit [lindex $bits [expr {$unit * $per_ui}]]
+        if {![string is double -strict $bit] || ($bit != 0 && $bit != 1)} {
+            error "bit $unit is '$bit', not 0 or 1"
+        }
+        lappend sent [expr {$bit == 1}]
+    }
+    if {[lsearch $sent 0] < 0 || [lsearch $sent 1] < 0} {
+        error "the record sends only one level"
+    }
+
+    set openings {}
+    for {set lag 0} {$lag < $delays * $per_ui} {incr lag} {
+        set lowest_one Inf
+        set highest_zero -Inf
+        for {set unit 0} {$unit + $delays < $units} {incr unit} {
+            set value [lindex $samples [expr {$unit * $per_ui + $lag}]]
+            if {[lindex $sent $unit]} {
+                set lowest_one [expr {min($lowest_one, $value)}]
+            } else {
+                set highest_zero [expr {max($highest_zero, $value)}]
+            }
+        }
+        lappend openings [expr {$lowest_one - $highest_zero}]
+    }
+
+    set best 0
+    for {set lag 1} {$lag < [llength $openings]} {incr lag} {
+        if {[lindex $openings $lag] > [lindex $openings $best]} { set best $lag }
+    }
+    set height [lindex $openings $best]
+    if {$height <= 0.0} {
+        return [dict create height $height width 0.0]
+    }
+    set first $best
+    while {$first > 0 && [lindex $openings $first-1] > 0.0} { incr first -1 }
+    set last $best
+    while {$last < [llength $openings] - 1 && [lindex $openings $last+1] > 0.0} { incr last }
+    return [dict create height $height width [expr {min(1.0, double($last - $first + 1) / $per_ui)}]]
 }

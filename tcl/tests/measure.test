@@ -563,4 +563,102 @@ test held_noise-1.6 {garbled density} -body {
     measure::held_noise {1 10} {1e-9 x} {{0 1 1e-9}} 1 10 10
 } -returnCodes error -match glob -result {density has a bad value*}
 
+# tone_amplitude
+
+proc tone {amplitude f0 offset start stop step} {
+    set times {}
+    set values {}
+    for {set t $start} {$t <= $stop + 1e-15} {set t [expr {$t + $step}]} {
+        lappend times $t
+        lappend values [expr {$offset + $amplitude * sin(2.0 * $::pi * $f0 * $t + 0.3)}]
+    }
+    return [list $times $values]
+}
+
+test tone_amplitude-1.1 {a 0.37 V tone on an offset, two sample steps} -body {
+    set results {}
+    foreach step {1e-10 2.5e-10} {
+        lassign [tone 0.37 10e6 0.9 0 1.1e-6 $step] times values
+        lappend results [near [measure::tone_amplitude $times $values 10e6 10] 0.37 1e-4]
+    }
+    set results
+} -result {ok ok}
+
+test tone_amplitude-1.2 {the amplitude, not the peak-to-peak swing} -body {
+    lassign [tone 1.0 10e6 0.0 0 1.1e-6 1e-10] times values
+    near [measure::tone_amplitude $times $values 10e6 10] 1.0 1e-3
+} -result ok
+
+test tone_amplitude-1.3 {a record shorter than the periods asked} -body {
+    lassign [tone 1.0 10e6 0.0 0 0.5e-6 1e-10] times values
+    measure::tone_amplitude $times $values 10e6 10
+} -returnCodes error -match glob -result {10 periods of 10000000.0 Hz need data from*}
+
+test tone_amplitude-1.4 {garbled values} -body {
+    measure::tone_amplitude {0 1e-9 2e-9} {0.1 x 0.3} 10e6 1
+} -returnCodes error -match glob -result {*bad value*}
+
+# eye
+
+# NRZ at levels 0 and amplitude, delayed by lag samples, with isi times the previous bit added
+proc nrz {pattern per_ui amplitude lag isi} {
+    set bits {}
+    set samples {}
+    set count [expr {[llength $pattern] * $per_ui}]
+    for {set n 0} {$n < $count} {incr n} {
+        lappend bits [lindex $pattern [expr {$n / $per_ui}]]
+        set unit [expr {($n - $lag) / $per_ui}]
+        set now [expr {$unit >= 0 ? [lindex $pattern $unit] : 0}]
+        set before [expr {$unit >= 1 ? [lindex $pattern $unit-1] : 0}]
+        lappend samples [expr {$amplitude * ($now + $isi * $before)}]
+    }
+    return [list $samples $bits]
+}
+
+set pattern {1 0 1 1 0 0 1 0 1 1 1 0 1 0 0 1 0 1 1 0}
+
+test eye-1.1 {a clean NRZ record is open by its whole swing over one unit interval, any delay} -body {
+    set results {}
+    foreach lag {0 3 13} {
+        lassign [nrz $pattern 8 0.4 $lag 0.0] samples bits
+        set eye [measure::eye $samples $bits 8]
+        lappend results [near [dict get $eye height] 0.4 1e-12] [dict get $eye width]
+    }
+    set results
+} -result {ok 1.0 ok 1.0 ok 1.0}
+
+test eye-1.2 {a quarter of the previous bit closes the eye from below by a quarter} -body {
+    lassign [nrz $pattern 8 0.4 2 0.25] samples bits
+    near [dict get [measure::eye $samples $bits 8] height] 0.3 1e-12
+} -result ok
+
+test eye-1.3 {the worst one and the worst zero are found in either order} -body {
+    set results {}
+    foreach order [list $pattern [lreverse $pattern]] {
+        lassign [nrz $order 8 0.4 2 -0.25] samples bits
+        lappend results [near [dict get [measure::eye $samples $bits 8] height] 0.3 1e-12]
+    }
+    set results
+} -result {ok ok}
+
+test eye-1.4 {a record of one level} -body {
+    lassign [nrz [lrepeat 20 1] 8 0.4 0 0.0] samples bits
+    measure::eye $samples $bits 8
+} -returnCodes error -result {the record sends only one level}
+
+test eye-1.5 {bits read as numbers from a file} -body {
+    lassign [nrz $pattern 8 0.4 0 0.0] samples bits
+    near [dict get [measure::eye $samples [lmap bit $bits {expr {double($bit)}}] 8] height] 0.4 1e-12
+} -result ok
+
+test eye-1.6 {a bit that is neither 0 nor 1} -body {
+    lassign [nrz $pattern 8 0.4 0 0.0] samples bits
+    measure::eye $samples [lreplace $bits 16 16 2] 8
+} -returnCodes error -result {bit 2 is '2', not 0 or 1}
+
+test eye-1.7 {bits and samples of different lengths} -body {
+    lassign [nrz $pattern 8 0.4 0 0.0] samples bits
+    measure::eye $samples [lrange $bits 1 end] 8
+} -returnCodes error -match glob -result {*differ in length*}
+
 ::tcltest::cleanupTests

@@ -1,0 +1,95 @@
+`timescale 1ns/1ps
+
+// Records of the channel model: calibration over a list of diodes, and the output for a
+// PRBS-7 pattern at the calibrated code
+module rx_records_tb;
+
+  logic        clk = 1'b1;
+  logic        rst_n = 1'b0;
+  logic        cal_on, az, step, er, lr, ef, lf, sela, selb, join_caps, latch, cal_done;
+  logic [30:0] therm;
+  logic [4:0]  code;
+  logic        comp;
+  real         cpd = 2.0e-12;
+  real         light = 0.0;
+  real         out;
+
+  cal_seq sequencer (
+    .clk, .rst_n, .cal_en(1'b1), .code_in(5'd0), .comp, .cal_on, .az, .step, .er, .lr, .ef,
+    .lf, .sela, .selb, .join_caps, .latch, .therm, .code, .cal_done
+  );
+
+  rx_model model (
+    .cpd, .offset(0.0), .light, .cal_on, .az, .step, .er, .lr, .ef, .lf, .sela, .selb,
+    .join_caps, .latch, .therm, .out, .comp
+  );
+
+  always #25 clk = ~clk;
+
+  task automatic calibrate(input real diode);
+    cpd = diode;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #12.5 rst_n = 1'b1;
+    fork
+      wait (cal_done === 1'b1);
+      #20000 $fatal(1, "no CAL_DONE within 20 us");
+    join_any
+    disable fork;
+  endtask
+
+  // PRBS-7 (x^7 + x^6 + 1) at 125 Mb/s between 0 and 2 uA, at the calibrated code. Two patterns
+  // settle the channel, then two are written as time, bit sent and OUT.
+  task automatic eye(input string file);
+    localparam real UI_NS = 8.0;
+    logic [6:0] lfsr;
+    integer handle;
+    logic bit_sent;
+
+    handle = $fopen(file, "w");
+    if (handle == 0)
+      $fatal(1, "cannot write %s", file);
+    lfsr = 7'h7f;
+    for (int bit_index = 0; bit_index < 4 * 127; bit_index++) begin
+      bit_sent = lfsr[6];
+      lfsr = {lfsr[5:0], lfsr[6] ^ lfsr[5]};
+      light = bit_sent ? 2.0e-6 : 0.0;
+      for (int k = 0; k < 80; k++) begin
+        #(UI_NS / 80.0);
+        if (bit_index >= 2 * 127)
+          $fdisplay(handle, "%.4f %0d %.6e", (bit_index - 2 * 127) * UI_NS + (k + 1) * UI_NS / 80.0,
+                    bit_sent, out);
+      end
+    end
+    $fclose(handle);
+    light = 0.0;
+  endtask
+
+  initial begin
+    real from, to, diode;
+    int points;
+    string file;
+
+    if ($value$plusargs("eye=%s", file)) begin
+      if (!$value$plusargs("cpd=%f", diode))
+        $fatal(1, "no +cpd for the eye");
+      calibrate(diode);
+      $display("code = %0d", code);
+      $display("best_code = %0d", model.best_code());
+      eye(file);
+    end else begin
+      if (!$value$plusargs("from=%f", from) || !$value$plusargs("to=%f", to)
+          || !$value$plusargs("points=%d", points) || points < 2)
+        $fatal(1, "give +from, +to and +points (2 or more) in pF");
+      $display("# cpd_pf code best_code flatness_db");
+      for (int point = 0; point < points; point++) begin
+        diode = (from + (to - from) * point / (points - 1)) * 1.0e-12;
+        calibrate(diode);
+        $display("%.3f %0d %0d %.3f", diode * 1.0e12, code, model.best_code(),
+                 model.flatness_db(code));
+      end
+    end
+    $finish;
+  end
+
+endmodule

@@ -152,7 +152,9 @@ Tcl tests, and then `signoff run` on signoff/ceq_bank.toml, eq.toml, lna.toml an
 .ci/run prints its wall time and its CPU time (user and system) at the end.
 
 Longer runs are make targets whose results are recorded in doc/: `make crossings`, `make mismatch`
-and `make diode-scan`. `make reltol-check` repeats the decide bench at reltol 1e-5 with 0.05 ns
+and `make diode-scan`. `make model-params` writes the model's typical parameters
+(model/rx_params_tt.sv), `make model-records` runs the model over diodes, temperature and a PRBS-7
+pattern, and `make datasheet` writes doc/datasheet.rst from a sign-off build and those records. `make reltol-check` repeats the decide bench at reltol 1e-5 with 0.05 ns
 steps (doc/design_review.rst, F9).
 
 The project needs the `signoff` command, the machine's tested sign-off tool. Its last line is the
@@ -183,8 +185,10 @@ gnuplot.
 | layout/ | one Magic script a drawn block, and the picture script |
 | spice/ | rx_channel, the analog level, and the d_cosim wrapper of the sequencer |
 | rtl/ | the calibration sequencer in SystemVerilog |
+| model/ | the channel's real-number SystemVerilog model, its typical parameters and its testbenches |
+| flow/ | the sequencer's configuration and constraints for the kit's stock OpenROAD flow |
 | bench/ | ngspice decks and Tcl benches that `signoff` runs |
 | tcl/ | measurement procedures with their tests, the finger merge of extracted netlists, the response plot and the tables of the recorded runs |
 | signoff/ | the configurations (receiver, and one for each drawn block), the locked limits and the pending list |
-| doc/ | design notes, the design review and the failures met |
-| tests/ | the sequencer's testbench, the co-simulation smoke test, test inputs and planted faults |
+| doc/ | design notes, the datasheet, the design review and the failures met |
+| tests/ | the sequencer's testbenches, the co-simulation smoke test, test inputs and planted faults |
