@@ -128,7 +128,8 @@ where it stands. "Open" rows are on signoff/pending.
      - The next trial code cannot be set during the previous recovery.
      - risks code_error
      - Each trial starts with a cycle that sets the code and a cycle that
-       lets the channel settle. Calibration takes 99 cycles, 4.95 us.
+       lets the channel settle. Calibration takes 101 cycles with the reset
+       synchronizer, at most 5.05 us.
      - The sequencer testbench, receiver.cal_time_us.
    * - C6
      - 2 uA of average photocurrent moves N1 by about 200 mV at slow_cold.
@@ -174,9 +175,12 @@ where it stands. "Open" rows are on signoff/pending.
    * - R5
      - RST_N was released exactly on a clock edge.
      - hazard
-     - The benches release it a quarter period after an edge. The
-       synchronizer comes with the logic work.
-     - receiver.cal_time_us. The synchronizer is listed as not built.
+     - A two-flop synchronizer in the sequencer: reset is asserted at once
+       and released on the second rising edge after RST_N rises. A release on
+       the edge moves the schedule by at most one cycle.
+     - The sequencer testbench releases reset at 61 phases of the clock,
+       including inside the last 10 ps before an edge (make test-rtl), and
+       receiver.cal_time_us.
    * - R6
      - N2 sits above the buffer's input range at slow_cold because it is a
        small difference of two bias-tracking currents.

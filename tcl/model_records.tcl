@@ -21,9 +21,9 @@ proc figure_of {text name} {
     return $number
 }
 
-set vvp [file join $out rx_records_tb.vvp]
-exec iverilog -g2012 -Wall -s rx_records_tb -o $vvp $params [file join $root model rx_model.sv] \
-    [file join $root rtl cal_seq.sv] [file join $root model rx_records_tb.sv] 2>@1
+set vvp [file join $out rx_model_tb.vvp]
+exec iverilog -g2012 -Wall -s rx_model_tb -o $vvp $params [file join $root model rx_model.sv] \
+    [file join $root rtl cal_seq.sv] [file join $root model rx_model_tb.sv] 2>@1
 
 # Diode scan at 27 C
 set text "# cpd_pf temp_c code best_code flatness_db\n"
