@@ -127,9 +127,11 @@ mos MSKB sg13_lv_nmos $sk_x $row_b 5 2 32 bottom
 set mnb_x 82.1
 set mn2_x 88.2
 set mcd_x 93.1
+set mcd_w 1.3
+set mcd_l 1
 mos MNB sg13_lv_nmos $mnb_x $row_a 5 2 2 top
 mos MN2 sg13_lv_nmos $mn2_x $row_a 5 2 2 top
-mos MCD sg13_lv_nmos $mcd_x $row_a 2 2 1 top
+mos MCD sg13_lv_nmos $mcd_x $row_a $mcd_w $mcd_l 1 top
 
 # VNS line between the two rows
 set sk_left [strip $sk_x 2 32 0]
@@ -214,16 +216,17 @@ set vcs_y [gate_y_bottom $c_y 10]
 rect metal1 [strip $mskc_x 0.5 32 32] [expr {$vcs_y - 0.08}] 31.2 [expr {$vcs_y + 0.08}]
 stack 31.0 $vcs_y 1 4
 rect metal4 31.0 [expr {$vcs_y - 0.2}] $mcd_x [expr {$vcs_y + 0.2}]
-set mcd_gate [gate_y $row_a 2]
+set mcd_gate [gate_y $row_a $mcd_w]
+set mcd_drain [strip $mcd_x $mcd_l 1 0]
 stack $mcd_x 5.8 1 4
 rect metal1 [expr {$mcd_x - 0.2}] [expr {$mcd_gate - 0.08}] [expr {$mcd_x + 0.2}] 5.8
 rect metal4 [expr {$mcd_x - 0.2}] 5.8 [expr {$mcd_x + 0.2}] $vcs_y
-rect metal1 [expr {$mcd_x - 1.34}] [strip_top $row_a 2] [expr {$mcd_x - 1.04}] [expr {$mcd_gate + 0.08}]
+rect metal1 [expr {$mcd_drain - 0.15}] [strip_top $row_a $mcd_w] [expr {$mcd_drain + 0.15}] [expr {$mcd_gate + 0.08}]
 
 # reference sources to VSSA
 drop_strips $mnb_x 2 2 0 0.5 [strip_bottom $row_a 5]
 drop_strips $mn2_x 2 2 0 0.5 [strip_bottom $row_a 5]
-drop_strips $mcd_x 2 1 1 0.5 [strip_bottom $row_a 2]
+drop_strips $mcd_x $mcd_l 1 1 0.5 [strip_bottom $row_a $mcd_w]
 
 # IB: MNB diode and both gates, out to the bottom edge, and across to R_SK and MSWK
 set ib_gate [gate_y $row_a 5]
