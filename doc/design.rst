@@ -22,6 +22,15 @@ them. R_L2 (1.35 kOhm) is the load, and R_f (about 120 kOhm) ties N2 back to N1 
 the DC levels. The zero 1/(R_eq C_eq) cancels the input pole when
 C_eq = R_in C_T / R_eq. The class-AB buffer follows at unity gain.
 
+The sink MSK (320/2 um) and its cascode MSKC (320/0.5 um) share what is left
+below SRC, which is only about 70 mV of headroom at slow_cold with 2 uA of
+average light and about 120 mV at fast_hot. MSKC's gate VCS comes from the
+diode MCD, fed with 20 uA by MPC. MCD is 1.3/1 um, because a short diode's
+V_GS rises less from slow_cold to fast_hot, so VCS spreads over the corners
+by about 67 mV and SK follows SRC closely enough that both devices keep
+saturation at every corner. With light the least margin is 30 mV at
+slow_cold (MSK) and 24 mV at fast_hot (MSKC), see doc/failures.rst.
+
 The bias mirrors of the input stage and the equalizer reach their gates
 through about 110 kOhm with 5 pF (6 pF for the sink). Without this filter the bias
 noise, copied up to 35 times by the bleeds and the sink, dominated the input

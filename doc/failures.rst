@@ -267,13 +267,221 @@ Sink under light at fast_hot
 ----------------------------
 
 With 2 uA of average light, N1 and SRC fall, and at fast_hot the sink's
-cascode MSKC ends 14 mV inside triode while MSK keeps about 125 mV. At
-slow_cold it is the other way round, and MSK keeps only 24 mV. VCS comes from
-a diode (MCD) that does not follow SRC over the corners, so the headroom is
-shared out badly at both ends. Flatness under that light still holds (0.46 dB
-at worst). No attempt has been made yet. A cascode bias that follows SRC, or a
-wider MSKC with less saturation voltage, would mend it, and both need the
-equalizer's layout redrawn. The row is on signoff/pending.
+cascode MSKC ended 14 mV inside triode while MSK kept about 125 mV (sign-off
+run of 8b4fdca, lna, eq and ceq_bank extracted). At slow_cold it was the other
+way round, and MSK kept only 24 mV. VCS came from a 2/2 um diode (MCD) fed
+with 20 uA by MPC. Under light SRC sits at 0.30 V at slow_cold and 0.54 V at
+fast_hot, but VCS only moved from 0.545 to 0.662 V, and MSKC's V_GS falls
+towards fast_hot, so SK rose by 215 mV against the 140 mV or so that would
+have left both devices the same share at either end. The headroom that MSK
+and MSKC share is about 70 mV at slow_cold and 120 mV at fast_hot, so there is
+little room to move it.
+
+We first screened candidates on the schematic with a development deck: the
+channel at the code that sign-off had calibrated to (tt 26, slow_cold 25,
+fast_hot 29 with the 2.0 pF diode), operating point with 2 uA of light, and
+V_DS - V_DSAT of each device. The margins came out the same with the 0.52 pF
+diode at its codes (3, 2 and 6) where we ran it.
+
+.. list-table:: Schematic screening, least V_DS - V_DSAT with 2 uA of light, MSK / MSKC in mV
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - slow_cold
+     - fast_hot
+   * - none (MCD 2/2 um)
+     - 67 / 59
+     - 25 / 45
+     - 126 / -7
+   * - MCD 3/2 um
+     - 9 / 119
+     - -17 / 89
+     - 44 / 80
+   * - MCD 2.5/2 um
+     - 34 / 93
+     - 1 / 70
+     - 79 / 43
+   * - MCD 4/4 um
+     - 44 / 83
+     - -4 / 75
+     - 110 / 11
+   * - MSKC 640/0.5 um
+     - 96 / 39
+     - 46 / 30
+     - 166 / -31
+   * - MSKC 320/0.3 um
+     - 53 / 78
+     - 3 / 71
+     - 123 / 8
+   * - MCD 2/1 um
+     - 1 / 128
+     - -10 / 81
+     - 14 / 112
+   * - MCD 1.5/1 um
+     - 36 / 91
+     - 16 / 54
+     - 64 / 60
+   * - MCD 1.35/1 um
+     - 50 / 77
+     - 27 / 43
+     - 83 / 39
+   * - MCD 1.3/1 um
+     - 55 / 72
+     - 30 / 39
+     - 90 / 32
+   * - MCD 1.2/1 um
+     - 66 / 60
+     - 38 / 31
+     - 106 / 15
+   * - MCD 1/1 um
+     - 92 / 32
+     - 58 / 10
+     - 142 / -24
+
+A wider diode at L = 2 um lowers VCS everywhere, which helps MSKC at fast_hot
+but takes MSK into triode at slow_cold. A wider or shorter MSKC hardly widens
+the shared window. A 1 um long diode is what made the difference: at 1.3/1 um it
+sits within 7 mV of the old VCS at slow_cold, but rises 50 mV less towards
+fast_hot, so VCS spreads by 67 mV over the corners instead of 117 mV. The
+width then sets where the window is split.
+
+Attempt 1 is MCD at 1.3/1 um, everything else as before. The layout keeps MCD
+in its place at the end of the lower sink row, with its drain-to-gate strap
+and source drop moved to the new strips. signoff/eq.toml passes (DRC, LVS, gain
+0.354 to 0.392 at 10 MHz and 0.154 to 0.275 at 200 kHz, 14,700 um2 as before).
+The receiver bench was run with lna, eq and ceq_bank extracted (``signoff sim
+signoff/receiver.toml receiver`` at the three corners and both diodes), and
+the noise and thd benches at their rows' conditions:
+
+.. list-table:: Attempt 1, receiver bench with lna, eq and ceq_bank extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt, 2.0 pF
+     - tt, 0.52 pF
+     - slow_cold, 2.0 pF
+     - slow_cold, 0.52 pF
+     - fast_hot, 2.0 pF
+     - fast_hot, 0.52 pF
+   * - Sink margin with 2 uA of light, MSK / MSKC (mV)
+     - 54 / 66
+     - 54 / 66
+     - 30 / 35
+     - 30 / 35
+     - 90 / 24
+     - 90 / 24
+   * - Sink margin in the dark (V)
+     - 0.059
+     - 0.059
+     - 0.036
+     - 0.036
+     - 0.093
+     - 0.093
+   * - Calibrated code / flattest code
+     - 26 / 27
+     - 3 / 3
+     - 25 / 25
+     - 2 / 2
+     - 29 / 29
+     - 6 / 6
+   * - Flatness at the calibrated code (dB)
+     - 0.42
+     - 0.42
+     - 0.23
+     - 0.35
+     - 0.17
+     - 0.43
+   * - Flatness with 2 uA of light (dB)
+     - 0.41
+     - 0.33
+     - 0.23
+     - 0.34
+     - 0.16
+     - 0.42
+   * - Transimpedance at 10 MHz (dBOhm)
+     - 81.6
+     - 81.6
+     - 81.7
+     - 81.5
+     - 80.4
+     - 80.3
+   * - -3 dB bandwidth (MHz)
+     - 142
+     - 254
+     - 141
+     - 278
+     - 145
+     - 244
+   * - N2 headroom to the buffer (V)
+     - 0.057
+     - 0.057
+     - 0.086
+     - 0.086
+     - 0.020
+     - 0.020
+   * - Supply power, calibration idle (mW)
+     - 3.51
+     - 3.51
+     - 1.67
+     - 1.67
+     - 6.55
+     - 6.55
+   * - Calibration time (us)
+     - 5.04
+     - 5.04
+     - 5.04
+     - 5.04
+     - 5.04
+     - 5.04
+   * - One code's tail at the decision (uV)
+     - 993
+     - 435
+     - 809
+     - 308
+     - 1375
+     - 745
+   * - Decision noise, estimate from .noise (uV)
+     - 205
+     - 180
+     - 180
+     - 155
+     - 219
+     - 198
+   * - Tail / (150 uV + 3 sigma)
+     - 1.30
+     - 0.63
+     - 1.17
+     - 0.50
+     - 1.70
+     - 1.00
+
+.. list-table:: Attempt 1, noise (105 C) and THD, 2.0 pF diode, extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - Input-referred noise, 1 to 80 MHz (nA)
+     - 26.97
+     - 26.47
+     - 27.89
+   * - THD (dB)
+     - -40.3
+     - -37.2
+     - -45.6
+
+The row is met at every corner with both diodes. The least margin is now
+24 mV (MSKC at fast_hot) and 30 mV (MSK at slow_cold), against -14 mV before.
+Every other figure of these runs meets its row, except the ones that were
+already missed: the decision estimate with the small diode (0.50 at
+slow_cold and 0.63 at tt) and the two stretch rows. The small diode's
+decision estimate at fast_hot came down from 1.02 to 1.00, which still meets
+its row but has no margin left. Power is a row at tt only (3.51 mW), and the
+6.55 mW at fast_hot is as before. Attempt 1 is taken into the design, so no
+further attempt was made. The sweep, decide, excursion and powerup benches
+were not run again for this change.
 
 Trials drift within a calibration
 ---------------------------------
