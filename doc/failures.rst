@@ -270,7 +270,7 @@ With 2 uA of average light, N1 and SRC fall, and at fast_hot the sink's
 cascode MSKC ended 14 mV inside triode while MSK kept about 125 mV (sign-off
 run of 8b4fdca, lna, eq and ceq_bank extracted). At slow_cold it was the other
 way round, and MSK kept only 24 mV. VCS came from a 2/2 um diode (MCD) fed
-with 20 uA by MPC. Under light SRC sits at 0.30 V at slow_cold and 0.54 V at
+with 20 uA by MPC. Under light on the schematic, SRC sits at 0.30 V at slow_cold and 0.54 V at
 fast_hot, but VCS only moved from 0.545 to 0.662 V, and MSKC's V_GS falls
 towards fast_hot, so SK rose by 215 mV against the 140 mV or so that would
 have left both devices the same share at either end. The headroom that MSK
