@@ -263,6 +263,63 @@ yet: it changes every decision, so it needs the calibration runs at every
 corner, the comparator bench and the recorded scans again before it can be
 taken. The large diode's tail shrinks a little with it.
 
+Attempt 2 left the sampler alone and raised the step. MP1 became 2.5 times
+MP0 (w 5 um), MSON and MSOFF 1 um wide and the dump diode 1.25 um, which gave
+4.2 uA at tt, 2.9 uA at slow_cold and 6.8 uA at fast_hot into IN (step_loop
+bench, build/try2_step_loop). The step source's loop kept 84, 107 and 60 deg. The small diode's
+tail grew with the step, as expected, and the row was met at every corner.
+With the large diode at fast_hot, however, every decision of the calibration
+went up and the code ended at 31 against a flattest code of 29, with 0.67 dB
+of flatness there. OUT spanned 0.98 to 1.09 V during that calibration, and N2
+has only 21 mV to the top of the buffer's input range at fast_hot, so the
+larger step most likely drives the buffer out of its linear range. That was
+not looked into further, and attempt 2 was not taken.
+
+Attempt 3 takes a quarter more step (MP1 w 2.5 um, dump diode 0.625 um,
+switches unchanged) together with attempt 1's early hold at about 9 ns. The
+step is then 2.2 uA at tt, 1.5 uA at slow_cold and 3.5 uA at fast_hot, and the
+loop keeps 89, 113 and 65 deg (build/try3_step_loop). The noise estimate in bench/receiver.tcl ends
+the early holds at 9 ns to match.
+
+The decision row was met at every corner with both diodes (1.17 at worst,
+slow_cold with the small diode), but the calibration missed at fast_hot: the
+small diode ended at code 8 against 6 and the large diode at 31 against 29.
+Flatness at the calibrated code was 0.79 dB with the small diode there, and
+0.84 dB under 2 uA of light, above the 0.8 dB row. The earlier hold also moved
+the code by one at tt with the large diode (28 against 27) and at slow_cold
+with the small diode (1 against 2), which is still inside the row. Because the
+step here is only a quarter larger, we take the earlier hold to be the main
+cause at fast_hot, but no run separates the two. Attempt 3 was not taken
+either, so the design keeps the 1.8 uA step and the 15 ns hold. The decide
+and comparator benches were not run on either attempt, because neither was
+taken. The next attempt should give fast_hot's decisions a sign check (decide
+bench) before a full set of calibrations.
+
+.. list-table:: Receiver bench at every corner (lna, eq and ceq_bank extracted, the rest schematic), tail, total sigma and margin, calibrated and flattest code
+   :header-rows: 1
+
+   * - Case
+     - Attempt 2 (build/try2_receiver)
+     - Attempt 3 (build/try3_receiver)
+   * - tt, 2.0 pF
+     - 2612 uV, 208 uV, 3.37, code 27 of 27
+     - 1386 uV, 212 uV, 1.77, code 28 of 27
+   * - tt, 0.52 pF
+     - 1087 uV, 180 uV, 1.58, code 3 of 3
+     - 866 uV, 180 uV, 1.25, code 3 of 3
+   * - slow_cold, 2.0 pF
+     - 2121 uV, 180 uV, 3.07, code 25 of 25
+     - 1275 uV, 180 uV, 1.85, code 25 of 25
+   * - slow_cold, 0.52 pF
+     - 777 uV, 155 uV, 1.26, code 2 of 2
+     - 719 uV, 154 uV, 1.17, code 1 of 2
+   * - fast_hot, 2.0 pF
+     - 3248 uV, 224 uV, 3.95, code 31 of 29
+     - 1303 uV, 224 uV, 1.58, code 31 of 29
+   * - fast_hot, 0.52 pF
+     - 1698 uV, 198 uV, 2.28, code 6 of 6
+     - 1207 uV, 200 uV, 1.61, code 8 of 6
+
 Sink under light at fast_hot
 ----------------------------
 
