@@ -330,8 +330,8 @@ is committed as model/rx_params_tt.sv for the logic bench and the records.
      - Model
      - Transistors
    * - Transimpedance at 10 MHz, code 26
-     - 81.68 dBOhm
-     - 81.63 dBOhm
+     - 81.67 dBOhm
+     - 81.60 dBOhm
    * - Calibrated code
      - 26
      - 26 or 27 in the sign-off runs
