@@ -29,11 +29,29 @@ The sign-off table below is `spec/table.md` of `signoff run signoff/receiver.tom
 CPU-minutes). It gives the worst figure of each row over the three corners, both diodes and, where a
 row asks, 10 mismatch samples. The input stage, the equalizer and the C_eq bank are simulated from
 their extracted layouts in every row, and the other blocks from their schematics, so signoff calls
-each figure "on the schematic". The verdict is SIGNOFF OPEN, because every row that fails is on
-[signoff/pending](signoff/pending): the decision estimate with the small diode, the sink's cascode
-under light at fast_hot, and the model, logic-bench and flow rows that are not built yet. The three
-drawn blocks pass DRC, LVS and their own rows in signoff/lna.toml, eq.toml and ceq_bank.toml
-(SIGNOFF PASS each).
+each figure "on the schematic". The three drawn blocks pass DRC, LVS and their own rows in
+signoff/lna.toml, eq.toml and ceq_bank.toml (SIGNOFF PASS each).
+
+Since that run the sequencer gained a reset synchronizer (calibration time now 5.04 us in the
+receiver runs), the sink's cascode bias diode was resized, and the model, the logic bench and the
+flow were built. Their rows are not yet in the table below, which still shows them as not measured.
+From single-bench runs of this work (`signoff sim`, lna, eq and ceq_bank extracted):
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| Model against transistors at 10 MHz (model_agreement) | at most 0.5 dB | 0.054, 0.106 and 0.172 dB at tt, slow_cold and fast_hot | model bench, 2.0 pF |
+| Model transimpedance at 10 MHz (model_zt_midband, project row) | at least 79 dBOhm | 80.19 to 81.86 dBOhm | model bench, 2.0 pF |
+| Failures of the sequencer bench around the model (logic_bench) | at most 0 | 0 of 13 cases | logic bench, model/rx_params_tt.sv |
+| Violations after detailed routing (flow_routing) | at most 0 | 0 | flow bench |
+| Setup slack, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 9.645 ns | flow bench |
+| Hold slack, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.118 ns | flow bench |
+| Sink margin with 2 uA of light (sink_light) | at least 0 V | 0.024 V at worst (fast_hot) | receiver bench at three corners, both diodes |
+
+The decision estimate with the small diode (decision_snr) is still missed after three recorded
+attempts (doc/failures.rst) and stays on [signoff/pending](signoff/pending), as do the three
+crossings of doc/crossings.rst, which have had no attempt yet, and the datasheet, whose generator
+(tcl/datasheet.tcl, `make datasheet`) is written but has not yet been run on a sign-off build of
+this design.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -119,7 +137,8 @@ Recorded outside CI, with lna, eq and ceq_bank extracted:
   scaled over one code step in ten steps. The calibrated code lands on the flattest code or one below
   it (6 of the 20 points), never further, so the sequencer keeps the search result without an
   added code.
-- [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`): the datasheet, from sign-off and the model.
+- `make datasheet` writes doc/datasheet.rst from a sign-off build and the model's records. It has
+  not been run on this design yet.
 
 Some runs of the mismatch and scan targets hit signoff's 30-minute limit on the loaded machine and
 were run again into subfolders of the same run folder, which the tables read first.
@@ -154,7 +173,8 @@ Tcl tests, and then `signoff run` on signoff/ceq_bank.toml, eq.toml, lna.toml an
 Longer runs are make targets whose results are recorded in doc/: `make crossings`, `make mismatch`
 and `make diode-scan`. `make model-params` writes the model's typical parameters
 (model/rx_params_tt.sv), `make model-records` runs the model over diodes, temperature and a PRBS-7
-pattern, and `make datasheet` writes doc/datasheet.rst from a sign-off build and those records. `make reltol-check` repeats the decide bench at reltol 1e-5 with 0.05 ns
+pattern, and `make datasheet` writes doc/datasheet.rst from a sign-off build and those records.
+`make reltol-check` repeats the decide bench at reltol 1e-5 with 0.05 ns
 steps (doc/design_review.rst, F9).
 
 The project needs the `signoff` command, the machine's tested sign-off tool. Its last line is the
@@ -190,5 +210,5 @@ gnuplot.
 | bench/ | ngspice decks and Tcl benches that `signoff` runs |
 | tcl/ | measurement procedures with their tests, the finger merge of extracted netlists, the response plot and the tables of the recorded runs |
 | signoff/ | the configurations (receiver, and one for each drawn block), the locked limits and the pending list |
-| doc/ | design notes, the datasheet, the design review and the failures met |
+| doc/ | design notes, the design review and the failures met |
 | tests/ | the sequencer's testbenches, the co-simulation smoke test, test inputs and planted faults |
