@@ -1290,7 +1290,7 @@ proc layout {} {
 
     set text [paragraph \
         "The input stage, the equalizer and the C\\_eq bank are drawn, each by one Magic script in layout/ that places" \
-        "the kit's device generators. Each area is the bounding box of the block's GDS in [escape $sheet(layout)]," \
+        "the kit's device generators. Each area is the bounding box of the block's GDS that the sign-off run built (build/layout/BLOCK.gds)," \
         "whose hash must match the one that the run recorded. The checks and the verdict are those of the block's own" \
         "configuration (signoff/BLOCK.toml) in the same run, and the Netlist column says what its own rows simulated."]
     append text [list_table "Drawn blocks, $sheet(from_run)" \

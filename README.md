@@ -25,96 +25,86 @@ over process, supply, temperature and light.
 ## Results
 
 The sign-off table below is `spec/table.md` of `signoff run signoff/receiver.toml`, run by
-`bash .ci/run` on a clean clone of commit 8b4fdca (34 minutes of wall time on 8 cores, 183
-CPU-minutes). It gives the worst figure of each row over the three corners, both diodes and, where a
-row asks, 10 mismatch samples. The input stage, the equalizer and the C_eq bank are simulated from
-their extracted layouts in every row, and the other blocks from their schematics, so signoff calls
-each figure "on the schematic". The three drawn blocks pass DRC, LVS and their own rows in
-signoff/lna.toml, eq.toml and ceq_bank.toml (SIGNOFF PASS each).
-
-Since that run the sequencer gained a reset synchronizer (calibration time now 5.04 us in the
-receiver runs), the sink's cascode bias diode was resized, and the model, the logic bench and the
-flow were built. Their rows are not yet in the table below, which still shows them as not measured.
-From single-bench runs of this work (`signoff sim`, lna, eq and ceq_bank extracted):
-
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| Model against transistors at 10 MHz (model_agreement) | at most 0.5 dB | 0.054, 0.106 and 0.172 dB at tt, slow_cold and fast_hot | model bench, 2.0 pF |
-| Model transimpedance at 10 MHz (model_zt_midband, project row) | at least 79 dBOhm | 80.19 to 81.86 dBOhm | model bench, 2.0 pF |
-| Failures of the sequencer bench around the model (logic_bench) | at most 0 | 0 of 13 cases | logic bench, model/rx_params_tt.sv |
-| Violations after detailed routing (flow_routing) | at most 0 | 0 | flow bench |
-| Setup slack, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 9.645 ns | flow bench |
-| Hold slack, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.118 ns | flow bench |
-| Sink margin with 2 uA of light (sink_light) | at least 0 V | 0.024 V at worst (fast_hot) | receiver bench at three corners, both diodes |
+`bash .ci/run` on a clean clone of commit 40898e3 (28 minutes of wall time on 8 cores, 161
+CPU-minutes: 9596 s user and 74 s system). It gives the worst figure of each row over the three
+corners, both diodes and, where a row asks, 10 mismatch samples. The input stage, the equalizer and
+the C_eq bank are simulated from their extracted layouts in every transistor row, and the other
+blocks from their schematics, so signoff calls each figure "on the schematic". The model rows come
+from the real-number model with parameters fitted at each corner, and the logic and flow rows from
+RTL and the stock flow. The three drawn blocks pass DRC, LVS and their own rows in
+signoff/lna.toml, eq.toml and ceq_bank.toml (SIGNOFF PASS each), and the four planted faults are
+caught. [doc/datasheet.rst](doc/datasheet.rst) is generated from the same run.
 
 The decision estimate with the small diode (decision_snr) is still missed after three recorded
-attempts (doc/failures.rst) and stays on [signoff/pending](signoff/pending), as do the three
-crossings of doc/crossings.rst, which have had no attempt yet, and the datasheet, whose generator
-(tcl/datasheet.tcl, `make datasheet`) is written but has not yet been run on a sign-off build of
-this design.
+attempts (doc/failures.rst) and stays on [signoff/pending](signoff/pending), as do the crossings of
+doc/crossings.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mid-band transimpedance at 10 MHz, 2.0 pF diode, calibrated code | at least 79 | 80.349 | dBOhm | fast_hot cpd=2e-12 | 80.349 | 81.75 | met on the schematic |
-| -3 dB bandwidth after calibration, 2.0 pF diode | at least 80 | 139.58 | MHz | slow_cold cpd=2e-12 | 139.58 | 143.75 | met on the schematic |
-| Largest deviation from the 10 MHz gain, 200 kHz to 40 MHz, at the calibrated code, either diode | at most 0.8 | 0.38396 | dB | tt cpd=2e-12 | 0.15386 | 0.38396 | met on the schematic |
-| The same deviation at the code that reset leaves, printed only | no limit | 2.7769 | dB | tt cpd=5.2e-13 | 2.6712 | 3.8054 | measured on the schematic (stretch) |
-| Flatness at the best of all 32 codes, under mismatch, either diode | at most 0.8 | 0.38406 | dB | tt cpd=5.2e-13 sample 2 | 0.1626 | 0.38406 | met on the schematic |
-| Calibration done after reset release, 20 MHz clock, whole circuit on transistors | at most 6 | 4.9396 | us | tt cpd=5.2e-13 | 4.9396 | 4.9396 | met on the schematic |
-| Input-referred noise, 1 to 80 MHz, 105 C, 2.0 pF diode, no photocurrent, code held at the best of 32 (.noise) | at most 40 | 27.906 | nA | fast_hot cpd=2e-12 temp=105 | 25.919 | 27.906 | met on the schematic |
-| Stretch: input-referred noise, 1 to 80 MHz, 105 C | at most 25 | 27.906 | nA | fast_hot cpd=2e-12 temp=105 | 25.919 | 27.906 | missed on the schematic (stretch) |
-| THD for 2 uA peak-to-peak photocurrent at 10 MHz, 2.0 pF diode | at most -36 | -37.138 | dB | slow_cold cpd=2e-12 | -43.219 | -37.138 | met on the schematic |
-| Stretch: THD for 2 uA peak-to-peak at 10 MHz | at most -42 | -37.138 | dB | slow_cold cpd=2e-12 | -43.219 | -37.138 | missed on the schematic (stretch) |
-| Supply power with calibration idle, from a transient | at most 6.2 | 3.513 | mW | tt cpd=2e-12 | 3.513 | 3.513 | met on the schematic |
+| Mid-band transimpedance at 10 MHz, 2.0 pF diode, calibrated code | at least 79 | 80.373 | dBOhm | fast_hot cpd=2e-12 | 80.373 | 81.713 | met on the schematic |
+| -3 dB bandwidth after calibration, 2.0 pF diode | at least 80 | 140.89 | MHz | slow_cold cpd=2e-12 | 140.89 | 145.25 | met on the schematic |
+| Largest deviation from the 10 MHz gain, 200 kHz to 40 MHz, at the calibrated code, either diode | at most 0.8 | 0.42696 | dB | fast_hot cpd=5.2e-13 | 0.16886 | 0.42696 | met on the schematic |
+| The same deviation at the code that reset leaves, printed only | no limit | 2.8157 | dB | tt cpd=5.2e-13 | 2.7046 | 3.8498 | measured on the schematic (stretch) |
+| Flatness at the best of all 32 codes, under mismatch, either diode | at most 0.8 | 0.42702 | dB | tt cpd=5.2e-13 sample 2 | 0.12848 | 0.42702 | met on the schematic |
+| Calibration done after reset release, 20 MHz clock, whole circuit on transistors | at most 6 | 5.0396 | us | tt cpd=5.2e-13 | 5.0396 | 5.0396 | met on the schematic |
+| Input-referred noise, 1 to 80 MHz, 105 C, 2.0 pF diode, no photocurrent, code held at the best of 32 (.noise) | at most 40 | 27.892 | nA | fast_hot cpd=2e-12 temp=105 | 26.465 | 27.892 | met on the schematic |
+| Stretch: input-referred noise, 1 to 80 MHz, 105 C | at most 25 | 27.892 | nA | fast_hot cpd=2e-12 temp=105 | 26.465 | 27.892 | missed on the schematic (stretch) |
+| THD for 2 uA peak-to-peak photocurrent at 10 MHz, 2.0 pF diode | at most -36 | -37.168 | dB | slow_cold cpd=2e-12 | -45.565 | -37.168 | met on the schematic |
+| Stretch: THD for 2 uA peak-to-peak at 10 MHz | at most -42 | -37.168 | dB | slow_cold cpd=2e-12 | -45.565 | -37.168 | missed on the schematic (stretch) |
+| Supply power with calibration idle, from a transient | at most 6.2 | 3.5091 | mW | tt cpd=2e-12 | 3.5091 | 3.5091 | met on the schematic |
 | The sweep finds the best code, and the comparator decides correctly two codes below and two codes above it | at least 1 | 1 |  | tt cpd=5.2e-13 | 1 | 1 | met on the schematic |
 | Distance of the calibrated code from the best code of a 32-code sweep, either diode | at most 1 | 1 | LSB | tt cpd=2e-12 | 0 | 1 | met on the schematic |
 | Input-referred offset of the sampler, preamplifier and latch after auto-zero, under mismatch | at most 150 | 80 | uV | tt sample 3 | 0 | 80 | met on the schematic |
 | Phase margin of the unity-gain buffer loop with the 2 pF ADC load | at least 50 | 58.735 | deg | slow_cold | 58.735 | 75.034 | met on the schematic |
 | Phase margin of the calibration step source's regulation loop, loaded by IN as in the channel | at least 50 | 65.552 | deg | fast_hot | 65.552 | 113.82 | met on the schematic |
 | Beta-multiplier current within 5 % of its final value after the supply ramp, from all nodes at zero | at most 2 | 1.331 | us | slow_cold | 0.81192 | 1.331 | met on the schematic |
-| Mid-band transimpedance of the real-number model against the transistors at the same corner | at most 0.5 |  | dB |  |  |  | not measured |
-| Failures of the self-checking sequencer bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Mid-band transimpedance of the real-number model against the transistors at the same corner | at most 0.5 | 0.20259 | dB | fast_hot cpd=2e-12 | 0.070071 | 0.20259 | met on the schematic |
+| Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Phase margin of the level servo that holds N2, loaded as in the channel | at least 50 | 92.441 | deg | tt | 92.441 | 94.674 | met on the schematic |
-| N2's margin to the top of the buffer's input range: the least V_DS - V_DSAT of the buffer's input pair at the calibrated code, which must stay saturated | at least 0 | 0.021171 | V | fast_hot cpd=5.2e-13 | 0.021171 | 0.086024 | met on the schematic |
+| Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 9.645 | ns | tt | 9.645 | 9.645 | met |
+| Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.118 | ns | tt | 0.118 | 0.118 | met |
+| Mid-band transimpedance of the real-number model at 10 MHz, 2.0 pF diode, at the code that the model calibrates to, with parameters from the corner's block runs | at least 79 | 80.575 | dBOhm | fast_hot cpd=2e-12 | 80.575 | 81.834 | met on the schematic |
+| Phase margin of the level servo that holds N2, loaded as in the channel | at least 50 | 92.45 | deg | tt | 92.45 | 94.5 | met on the schematic |
+| N2's margin to the top of the buffer's input range: the least V_DS - V_DSAT of the buffer's input pair at the calibrated code, which must stay saturated | at least 0 | 0.02044 | V | fast_hot cpd=5.2e-13 | 0.02044 | 0.08611 | met on the schematic |
 | The flattest code keeps two codes of the bank to spare at either end, either diode | at least 2, at most 29 | 2 |  | slow_cold cpd=5.2e-13 | 2 | 29 | met on the schematic |
-| The sink and its cascode stay saturated with 2 uA of average photocurrent: least \|V_DS\| - V_DSAT at the calibrated code | at least 0 | -0.013885 | V | fast_hot cpd=5.2e-13 | -0.013885 | 0.053335 | missed on the schematic |
-| Flatness at the code calibrated in the dark, taken with 2 uA of average photocurrent, either diode | at most 0.8 | 0.45793 | dB | fast_hot cpd=5.2e-13 | 0.13856 | 0.45793 | met on the schematic |
-| One code's tail at the decision over the comparator offset limit plus 3 sigma of noise, an estimate from .noise (OUT through each hold's RC, kT/C and the preamplifier), either diode | at least 1 | 0.50269 |  | slow_cold cpd=5.2e-13 | 0.50269 | 1.6962 | missed on the schematic |
-| Flatness at the flattest code found at -40 C, taken at 105 C, and the other way round, either diode | at most 0.8 | 0.35856 | dB | tt cpd=5.2e-13 | 0.15069 | 0.35856 | met on the schematic |
+| The sink and its cascode stay saturated with 2 uA of average photocurrent: least \|V_DS\| - V_DSAT at the calibrated code | at least 0 | 0.024178 | V | fast_hot cpd=5.2e-13 | 0.024178 | 0.054358 | met on the schematic |
+| Flatness at the code calibrated in the dark, taken with 2 uA of average photocurrent, either diode | at most 0.8 | 0.42355 | dB | fast_hot cpd=5.2e-13 | 0.15741 | 0.42355 | met on the schematic |
+| One code's tail at the decision over the comparator offset limit plus 3 sigma of noise, an estimate from .noise (OUT through each hold's RC, kT/C and the preamplifier), either diode | at least 1 | 0.50197 |  | slow_cold cpd=5.2e-13 | 0.50197 | 1.7047 | missed on the schematic |
+| Flatness at the flattest code found at -40 C, taken at 105 C, and the other way round, either diode | at most 0.8 | 0.41574 | dB | tt cpd=5.2e-13 | 0.1198 | 0.41574 | met on the schematic |
 | Code after a 1 us VDDA ramp from zero with RST_N released 2 us later, against the flattest code, 0.52 pF diode | at most 1 | 0 | LSB | slow_cold cpd=5.2e-13 | 0 | 0 | met on the schematic |
 
 Figures for each corner and diode from the same run (lna, eq and ceq_bank extracted, the rest
-schematic):
+schematic; the model rows from the real-number model with parameters fitted at the corner), written
+out of the run's folders:
 
 | Figure | tt, 2.0 pF | tt, 0.52 pF | slow_cold, 2.0 pF | slow_cold, 0.52 pF | fast_hot, 2.0 pF | fast_hot, 0.52 pF |
 |---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz (dBOhm) | 81.6 | 81.7 | 81.8 | 81.6 | 80.3 | 80.3 |
-| -3 dB bandwidth (MHz) | 141 | 251 | 140 | 275 | 144 | 240 |
-| Flatness at the calibrated code (dB) | 0.38 | 0.36 | 0.27 | 0.28 | 0.15 | 0.37 |
-| Flatness at reset code 16 (dB) | 3.77 | 2.78 | 3.81 | 3.55 | 3.28 | 2.67 |
+| Transimpedance at 10 MHz (dBOhm) | 81.6 | 81.6 | 81.7 | 81.5 | 80.4 | 80.3 |
+| -3 dB bandwidth (MHz) | 142 | 254 | 141 | 278 | 145 | 244 |
+| Flatness at the calibrated code (dB) | 0.42 | 0.42 | 0.23 | 0.35 | 0.17 | 0.43 |
+| Flatness at reset code 16 (dB) | 3.82 | 2.82 | 3.85 | 3.51 | 3.34 | 2.70 |
 | Calibrated code | 26 | 3 | 25 | 2 | 29 | 6 |
 | Flattest code | 27 | 3 | 25 | 2 | 29 | 6 |
-| Calibration time (us) | 4.94 | 4.94 | 4.94 | 4.94 | 4.94 | 4.94 |
-| Supply power, calibration idle (mW) | 3.51 | 3.51 | 1.67 | 1.67 | 6.56 | 6.56 |
-| N2 headroom to the buffer (V) | 0.057 | 0.057 | 0.086 | 0.086 | 0.021 | 0.021 |
-| Sink margin with 2 uA of light (V) | 0.053 | 0.053 | 0.024 | 0.024 | -0.014 | -0.014 |
-| Flatness with 2 uA of light (dB) | 0.37 | 0.34 | 0.27 | 0.34 | 0.14 | 0.46 |
-| One code's tail at the decision (uV) | 1001 | 449 | 822 | 309 | 1364 | 761 |
-| Decision noise, estimate from .noise (uV) | 205 | 180 | 180 | 155 | 218 | 198 |
-| Tail / (150 uV + 3 sigma) | 1.31 | 0.65 | 1.19 | 0.50 | 1.70 | 1.02 |
+| Calibration time (us) | 5.04 | 5.04 | 5.04 | 5.04 | 5.04 | 5.04 |
+| Supply power, calibration idle (mW) | 3.51 | 3.51 | 1.67 | 1.67 | 6.55 | 6.55 |
+| N2 headroom to the buffer (V) | 0.057 | 0.057 | 0.086 | 0.086 | 0.020 | 0.020 |
+| Sink margin with 2 uA of light (V) | 0.054 | 0.054 | 0.030 | 0.030 | 0.024 | 0.024 |
+| Flatness with 2 uA of light (dB) | 0.41 | 0.33 | 0.23 | 0.34 | 0.16 | 0.42 |
+| One code's tail at the decision (uV) | 993 | 435 | 809 | 308 | 1375 | 745 |
+| Decision noise, estimate from .noise (uV) | 205 | 180 | 180 | 155 | 219 | 198 |
+| Tail / (150 uV + 3 sigma) | 1.30 | 0.63 | 1.17 | 0.50 | 1.70 | 1.00 |
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Noise, 1 to 80 MHz, 105 C, 2.0 pF (nA) | 26.9 | 25.9 | 27.9 |
-| THD, 2.0 pF (dB) | -40.3 | -37.1 | -43.2 |
+| Noise, 1 to 80 MHz, 105 C, 2.0 pF (nA) | 27.0 | 26.5 | 27.9 |
+| THD, 2.0 pF (dB) | -40.3 | -37.2 | -45.6 |
 | Buffer phase margin (deg) | 71.2 | 58.7 | 75.0 |
 | Step source phase margin (deg) | 90.1 | 113.8 | 65.6 |
-| Level servo phase margin (deg) | 92.4 | 92.9 | 94.7 |
+| Level servo phase margin (deg) | 92.4 | 92.9 | 94.5 |
 | Bias start-up (us) | 1.05 | 1.33 | 0.81 |
+| Model against transistors at 10 MHz (dB) | 0.070 | 0.120 | 0.203 |
+| Model transimpedance at 10 MHz (dBOhm) | 81.67 | 81.83 | 80.58 |
 
 The equalized response at tt with the 2.0 pF diode, from the receiver run of the same sign-off
 (lna, eq and ceq_bank extracted), drawn by tcl/plot_response.tcl as `make demo` draws it:
@@ -137,8 +127,8 @@ Recorded outside CI, with lna, eq and ceq_bank extracted:
   scaled over one code step in ten steps. The calibrated code lands on the flattest code or one below
   it (6 of the 20 points), never further, so the sequencer keeps the search result without an
   added code.
-- `make datasheet` writes doc/datasheet.rst from a sign-off build and the model's records. It has
-  not been run on this design yet.
+- [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`): written from the sign-off build of
+  `bash .ci/run` on a clean clone of commit 40898e3 and from `make model-records` at the same commit.
 
 Some runs of the mismatch and scan targets hit signoff's 30-minute limit on the loaded machine and
 were run again into subfolders of the same run folder, which the tables read first.
@@ -147,7 +137,8 @@ were run again into subfolders of the same run folder, which the tables read fir
 
 The input stage, the equalizer and the C_eq bank are drawn, each by one Magic script in layout/
 that places the kit's device generators. `make layout` writes their GDS into build/ and `make
-pictures` draws them. Areas are from signoff's LVS on commit 8b4fdca.
+pictures` draws them. Areas are the bounding boxes of the GDS that `bash .ci/run` built on a
+clean clone of commit 40898e3 (doc/datasheet.rst, Layout).
 
 | Block | Area | Picture |
 |---|---|---|
