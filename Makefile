@@ -55,13 +55,17 @@ crossing_sim = $(call record_sim,build/crossings/$(1)-$(2),bench/crossings.toml 
 crossings: all layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  $(call crossing_sim,$$corner,blocks,$(CROSSING_BLOCKS),); \
-	  $(call crossing_sim,$$corner,receiver,receiver,--at cpd=5.2e-13$(,)2e-12); \
-	  $(call crossing_sim,$$corner,thd,thd,--at cpd=2e-12); \
-	done
+	$(MAKE) $(foreach group,receiver thd blocks,$(addprefix crossing-$(group)-,$(CROSSINGS)))
 	tclsh tcl/figure_table.tcl crossings "make crossings" build/crossings "$(CROSSINGS)" \
 	  "$(CROSSING_BLOCKS) $(addprefix receiver:,$(DIODES)) thd:cpd=2e-12" > doc/crossings.rst
+
+# One run folder for each crossing and group, so that make -j N crossings runs N of them at a time
+crossing-blocks-%:
+	$(call crossing_sim,$*,blocks,$(CROSSING_BLOCKS),)
+crossing-receiver-%:
+	$(call crossing_sim,$*,receiver,receiver,--at cpd=5.2e-13$(,)2e-12)
+crossing-thd-%:
+	$(call crossing_sim,$*,thd,thd,--at cpd=2e-12)
 
 # Recorded outside CI: calibration at tt with each diode scaled over one code step (6.5 %) in ten
 # steps, the receiver bench stopping after its calibration figures (CALIBRATION_ONLY)

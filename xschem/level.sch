@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {level servo: a slow OTA integrator holds N2 at 3/4 of VDDA (compared at half scale) by trimming the equalizer's bleed, fast while RST_N is low, frozen while CAL_ON is high} -200 -400 0 0 0.3 0.3 {}
+T {level servo: a slow OTA integrator holds N2 at 0.78 of VDDA (0.64 of N2 against VDDA/2) by trimming the equalizer's bleed, fast while RST_N is low, frozen while CAL_ON is high} -200 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=N2}
 C {opin.sym} -100 -300 0 0 {name=p2 lab=VTRIM}
 C {ipin.sym} -200 -260 0 0 {name=p3 lab=IB}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 1520 -30 0 1 {name=la22 lab=FS}
 C {lab_pin.sym} 1520 30 0 1 {name=la23 lab=TAIL}
 C {lab_pin.sym} 1520 0 0 1 {name=la24 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak inversion pair at half scale, so the output reaches the trim range} 40 340 0 0 0.2 0.2 {}
+T {weak inversion pair near VDDA/2, so the output reaches the trim range} 40 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 300 0 0 {name=la25 lab=NH}
 C {lab_pin.sym} 20 270 0 1 {name=la26 lab=TAIL}
 C {lab_pin.sym} 20 330 0 1 {name=la27 lab=DA}
@@ -60,14 +60,14 @@ C {lab_pin.sym} 280 300 0 0 {name=la29 lab=VT}
 C {lab_pin.sym} 320 270 0 1 {name=la30 lab=TAIL}
 C {lab_pin.sym} 320 330 0 1 {name=la31 lab=OO}
 C {lab_pin.sym} 320 300 0 1 {name=la32 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror load} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLA l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, 0.5/8 um: V_GS stays above 4 kT/q at 60 nA and 105 C, so the mirror holds (at 2/2 um it sat at 55 mV, 34 mV of N2 offset)} 640 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 300 0 0 {name=la33 lab=DA}
 C {lab_pin.sym} 620 270 0 1 {name=la34 lab=DA}
 C {lab_pin.sym} 620 330 0 1 {name=la35 lab=VSSA}
 C {lab_pin.sym} 620 300 0 1 {name=la36 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror load} 940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLB l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, matches MLA} 940 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 300 0 0 {name=la37 lab=DA}
 C {lab_pin.sym} 920 270 0 1 {name=la38 lab=OO}
 C {lab_pin.sym} 920 330 0 1 {name=la39 lab=VSSA}
@@ -88,16 +88,16 @@ C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CI model=cap_cmim w=115e-6 l=115e-6
 T {20 pF integrator, referred to VDDA like the trim gate} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=la49 lab=VDDA}
 C {lab_pin.sym} 600 630 0 0 {name=la50 lab=VTRIM}
-C {sg13g2_pr/rhigh.sym} 900 600 0 0 {name=RN1 w=0.5e-6 l=75e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {N2 halved through 0.5 MOhm} 940 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 600 0 0 {name=RN1 w=0.5e-6 l=54e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {N2 divider, 0.5 MOhm in all: NH = 0.64 N2, so N2 settles at VDDA/2 / 0.64 = 0.78 VDDA} 940 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 570 0 0 {name=la51 lab=N2}
 C {lab_pin.sym} 900 630 0 0 {name=la52 lab=NH}
-C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=RN2 w=0.5e-6 l=75e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {N2 divider} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=RN2 w=0.5e-6 l=96e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {N2 divider, lower part} 1240 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 0 {name=la53 lab=NH}
 C {lab_pin.sym} 1200 630 0 0 {name=la54 lab=VSSA}
 C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=RV1 w=0.5e-6 l=18e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {eight equal units, VT at 3/8 of VDDA} 40 940 0 0 0.2 0.2 {}
+T {five 18 um units above VT and three 30 um below: VT at 1/2 of VDDA, which lifts the pair's tail so that VTRIM reaches the trim's off end at 1.32 V} 40 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 870 0 0 {name=la55 lab=VDDA}
 C {lab_pin.sym} 0 930 0 0 {name=la56 lab=VA}
 C {sg13g2_pr/rhigh.sym} 300 900 0 0 {name=RV2 w=0.5e-6 l=18e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
@@ -116,15 +116,15 @@ C {sg13g2_pr/rhigh.sym} 1200 900 0 0 {name=RV5 w=0.5e-6 l=18e-6 model=rhigh body
 T {divider unit} 1240 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 870 0 0 {name=la63 lab=VD}
 C {lab_pin.sym} 1200 930 0 0 {name=la64 lab=VT}
-C {sg13g2_pr/rhigh.sym} 1500 900 0 0 {name=RV6 w=0.5e-6 l=18e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1500 900 0 0 {name=RV6 w=0.5e-6 l=30e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 T {divider unit} 1540 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 870 0 0 {name=la65 lab=VT}
 C {lab_pin.sym} 1500 930 0 0 {name=la66 lab=VE}
-C {sg13g2_pr/rhigh.sym} 1800 900 0 0 {name=RV7 w=0.5e-6 l=18e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 900 0 0 {name=RV7 w=0.5e-6 l=30e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 T {divider unit} 1840 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 870 0 0 {name=la67 lab=VE}
 C {lab_pin.sym} 1800 930 0 0 {name=la68 lab=VF}
-C {sg13g2_pr/rhigh.sym} 2100 900 0 0 {name=RV8 w=0.5e-6 l=18e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2100 900 0 0 {name=RV8 w=0.5e-6 l=30e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 T {divider unit} 2140 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 870 0 0 {name=la69 lab=VF}
 C {lab_pin.sym} 2100 930 0 0 {name=la70 lab=VSSA}
