@@ -759,18 +759,82 @@ of the six calibration runs were the same at 0.2 and 0.3 ns.
 Crossings
 ---------
 
-``make crossings`` (doc/crossings.rst) found three cases that the sign-off
-corners do not show. At 105 C and 1.08 V, with fast or slow devices, the bias
-current is at its highest while the supply is at its lowest. N2 and SRC are
-then squeezed from both sides, the buffer's input pair and the sink leave
+The first ``make crossings`` found three cases that the sign-off corners do
+not show. At 105 C and 1.08 V, with fast or slow devices, N2 and SRC are
+squeezed from both sides, the buffer's input pair and the sink leave
 saturation, THD falls to -32.7 dB, and the large diode calibrates to code 31
 against a flattest code of 28 or 29 with 1.3 dB of flatness. Slow devices with
-bcs passives at -40 C give -35.7 dB of THD. Fast devices with wcs passives at
-1.32 V and -40 C run the level servo out of range with its trim off, so N2 sits
-at 1.045 V, although the channel still calibrates within one code. None of these
-is mended yet, and all three are listed in signoff/pending. A bias current that
-holds over temperature, or a level servo whose trim can also take current away,
-would address the first and the last.
+bcs passives at -40 C gave -35.7 dB of THD. Fast devices with wcs passives at
+1.32 V and -40 C ran the level servo out of range with its trim off, so N2 sat
+at 1.045 V against 0.99 V and the servo's loop had no crossover.
+
+Level servo offset at 105 C
+---------------------------
+
+The servo's operating point (.op of the channel with lna, eq and ceq_bank
+extracted, at the crossings and corners) showed N2 above its target wherever
+it was hot: 34 mV at fast_hot_low_supply and 43 mV at fast_hot. The OTA's
+2/2 um mirror load carries about 50 nA, and with fast devices at 105 C its
+diode sat at 55 mV, below 4 kT/q, so the mirror copied 48 nA as 73 nA and the
+pair needed 17 mV of input to balance it. The load is now 0.5/8 um (V_GS about
+160 mV there), and N2 stays within about 10 mV of its target.
+
+With fast devices, wcs passives, 1.32 V and -40 C the servo also ran out of
+range upward: its output cannot rise above the pair's tail, about 0.87 V with
+the reference at 3/8 of VDDA, and VTRIM had to reach about 0.9 V to turn the
+trim down far enough. The reference is now VDDA/2, which lifts the tail by
+about 0.13 V there. The servo then holds N2 at that crossing with 91 degrees of
+phase margin (level_loop bench), and with the reference at VDDA/2 the divider
+takes 0.64 of N2, so N2 settles at 0.78 of VDDA. That keeps N2 at fast_hot
+where the old offset had put it (1.035 V), because a lower N2 there pushes the
+equalizer's cascode M4 further into triode.
+
+The next ``make crossings`` (doc/crossings.rst) with this servo meets every
+row at slow_bcs_cold_low_supply (THD -36.03 dB, 79.27 dBOhm) and at
+fast_wcs_cold_high_supply (THD -40.2 dB) except the decision estimate with the
+0.52 pF diode (0.74 and 0.50), which is the decision_snr row already listed
+for the sign-off corners.
+
+The hot crossings at 1.08 V
+---------------------------
+
+At 105 C and 1.08 V N2 has no level that suits both of its neighbours. The
+equalizer's cascode M4 has its gate on VDDA, so X sits at VDDA - V_GS4 (0.70 V
+with fast devices) and M4 needs N2 above about 0.86 V to stay saturated. The
+buffer's NMOS input pair needs N2 below about 0.81 V, because its mirror
+diode takes 0.47 V from VDDA. The sink below SRC has 59 mV of slack in the
+dark, against about 60 mV by which SRC falls in the THD run. With the servo
+above, ``make crossings`` gives at fast_hot_low_supply and slow_hot_low_supply,
+2.0 pF diode: code 31 and 30 against flattest codes of 28, flatness 1.41 and
+0.89 dB, THD -33.9 and -32.0 dB, N2 headroom -36 and -33 mV, sink margin with
+light -86 and -97 mV, and flatness with light 0.86 and 1.22 dB. The 0.52 pF
+diode calibrates within one code there, with 0.53 and 0.37 dB.
+
+Three attempts were run at fast_hot_low_supply with the 2.0 pF diode
+(``signoff sim bench/crossings.toml receiver`` and ``thd``, lna, eq and
+ceq_bank extracted). The commit before them (40898e3) gave code 29 against 28,
+0.59 dB, -33.9 dB of THD, N2 headroom -35 mV and 1.09 dB with light.
+
+1. The 0.5/8 um servo mirror with N2 at 3/4 of VDDA, and the buffer's mirror
+   load widened from 20 to 80 um, which lowers its diode by about 0.1 V. The
+   input pair came into range (+50 mV) but N2 fell 30 mV and M4 went 40 mV
+   into triode: code 31, 1.39 dB, THD -34.2 dB. The wider mirror also took
+   the buffer's phase margin to 46 degrees at slow_bcs_cold_low_supply.
+2. As 1 with N2 at 0.80 of VDDA, to share the window: pair +0.5 mV, M4
+   -0.6 mV (.op), code 31, 1.43 dB, THD -34.2 dB, and the transimpedance at
+   fast_hot fell 0.8 dB (79.6 dBOhm at the flattest code, .ac), because the
+   trim device then carries more of M3's current in triode and shunts X.
+3. The servo of 1 with its reference at VDDA/2 and the buffer's mirror at
+   40 um: pair +51 mV, M4 -42 mV, code 31, 1.39 dB, THD -34.2 dB, and 49.6
+   degrees of buffer phase margin at slow_bcs_cold_low_supply.
+
+None is taken. Putting the buffer's input pair in range moves the fault to M4
+and the calibration gets worse, and THD stays near -34 dB in every case
+because the sink runs out of headroom under the signal. The case needs a
+different equalizer output stage (a cascode whose gate is not tied to VDDA,
+or no cascode with a lower-impedance load), or a bias that does not rise with
+temperature, which would mean redrawing eq and its layout. It stays listed in
+signoff/pending.
 
 Model fit of the equalizer
 --------------------------
