@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {level servo: a slow OTA integrator holds N2 at 0.78 of VDDA (0.64 of N2 against VDDA/2) by trimming the equalizer's bleed, fast while RST_N is low, frozen while CAL_ON is high} -200 -400 0 0 0.3 0.3 {}
+T {level servo: a slow OTA integrator holds N2 at 3/4 of VDDA (2/3 of N2 against VDDA/2) by trimming the equalizer's bleed, fast while RST_N is low, frozen while CAL_ON is high} -200 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=N2}
 C {opin.sym} -100 -300 0 0 {name=p2 lab=VTRIM}
 C {ipin.sym} -200 -260 0 0 {name=p3 lab=IB}
@@ -60,13 +60,13 @@ C {lab_pin.sym} 280 300 0 0 {name=la29 lab=VT}
 C {lab_pin.sym} 320 270 0 1 {name=la30 lab=TAIL}
 C {lab_pin.sym} 320 330 0 1 {name=la31 lab=OO}
 C {lab_pin.sym} 320 300 0 1 {name=la32 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLA l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror load, 0.5/8 um: V_GS stays above 4 kT/q at 60 nA and 105 C, so the mirror holds (at 2/2 um it sat at 55 mV, 34 mV of N2 offset)} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror load, 2/2 um: also carries the 10 uA of reset (0.5/8 um could not, see doc/failures.rst)} 640 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 300 0 0 {name=la33 lab=DA}
 C {lab_pin.sym} 620 270 0 1 {name=la34 lab=DA}
 C {lab_pin.sym} 620 330 0 1 {name=la35 lab=VSSA}
 C {lab_pin.sym} 620 300 0 1 {name=la36 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLB l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MLB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {mirror load, matches MLA} 940 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 300 0 0 {name=la37 lab=DA}
 C {lab_pin.sym} 920 270 0 1 {name=la38 lab=OO}
@@ -88,11 +88,11 @@ C {sg13g2_pr/cap_cmim.sym} 600 600 0 0 {name=CI model=cap_cmim w=115e-6 l=115e-6
 T {20 pF integrator, referred to VDDA like the trim gate} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=la49 lab=VDDA}
 C {lab_pin.sym} 600 630 0 0 {name=la50 lab=VTRIM}
-C {sg13g2_pr/rhigh.sym} 900 600 0 0 {name=RN1 w=0.5e-6 l=54e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {N2 divider, 0.5 MOhm in all: NH = 0.64 N2, so N2 settles at VDDA/2 / 0.64 = 0.78 VDDA} 940 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 600 0 0 {name=RN1 w=0.5e-6 l=50e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {N2 divider, 0.5 MOhm in all: NH = 2/3 N2, so N2 settles at 3/4 of VDDA} 940 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 570 0 0 {name=la51 lab=N2}
 C {lab_pin.sym} 900 630 0 0 {name=la52 lab=NH}
-C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=RN2 w=0.5e-6 l=96e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=RN2 w=0.5e-6 l=100e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 T {N2 divider, lower part} 1240 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 0 {name=la53 lab=NH}
 C {lab_pin.sym} 1200 630 0 0 {name=la54 lab=VSSA}
