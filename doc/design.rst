@@ -45,7 +45,7 @@ N2 is set by the small difference between M3's current and the equalizer's
 bleed, and both follow the bias current, which spreads by -34 % to +51 % over
 the corners. Left alone, N2 sat at 0.98 V on a 1.08 V supply at slow_cold,
 above the buffer's input range. The level servo (xschem/level.sch) holds N2 at
-0.78 of VDDA. A PMOS pair in weak inversion compares 0.64 of N2, taken by a
+3/4 of VDDA. A PMOS pair in weak inversion compares 2/3 of N2, taken by a
 0.5 MOhm divider, with VDDA/2, and integrates the difference on 20 pF. Its output
 drives MPT, a trim PMOS beside the fixed bleed MPBL in the equalizer, so the
 fixed bleed carries 16 times the reference and the trim the rest.
@@ -82,15 +82,16 @@ X. At 1.08 V and 105 C (the hot crossings) the window closes: M4 needs N2
 above about 0.86 V and the buffer's input pair below about 0.81 V
 (doc/failures.rst, "The hot crossings at 1.08 V").
 
-The OTA's mirror load was first 2/2 um. At 105 C with fast devices its diode
-sat at 55 mV, below 4 kT/q, so the two halves carried 48 and 73 nA and N2 sat
-34 mV (fast_hot_low_supply) and 43 mV (fast_hot) above its target. It is now
-0.5/8 um, and N2 stays within about 10 mV of its target at every corner and
-crossing (n2_v of the level_loop bench in the sign-off run and in doc/crossings.rst). The target was raised from 3/4
-to 0.78 of VDDA at the same time, which keeps N2 where the offset had put it at
-fast_hot, and the reference moved from 3/8 to 1/2 of VDDA, which lifts the
-pair's tail, so that the servo's output reaches the trim's off end with fast
-devices, wcs passives, 1.32 V and -40 C.
+The OTA's mirror load (2/2 um) carries about 50 nA. At 105 C with fast devices
+its diode sits at about 55 mV, below 4 kT/q, so the mirror copies unequally
+and N2 sits about 30 mV above its target there (fast_hot, and the hot
+crossings); the receiver's corners are met with that offset. A 0.5/8 um load
+removed the offset, but with it the 2.0 pF diode calibrated to code 31
+against 29 at fast_hot, and it was taken back (doc/failures.rst, "Level servo offset at
+105 C"). The reference was first 3/8 of VDDA with N2 halved; at VDDA/2 the
+pair's tail sits about 0.13 V higher, so that the servo's output reaches the
+trim's off end with fast devices, wcs passives, 1.32 V and -40 C
+(doc/crossings.rst).
 
 C_eq bank
 ---------

@@ -185,7 +185,7 @@ where it stands. "Open" rows are on signoff/pending.
      - N2 sits above the buffer's input range at slow_cold because it is a
        small difference of two bias-tracking currents.
      - blocks thd at slow_cold
-     - The level servo (xschem/level.sch) holds N2 at 0.78 of VDDA by
+     - The level servo (xschem/level.sch) holds N2 at 3/4 of VDDA by
        trimming part of the equalizer's bleed.
      - thd.thd_db at every corner, receiver.n2_headroom_v (row
        n2_headroom), level_loop.phase_margin_deg (row level_stability).

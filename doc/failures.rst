@@ -776,23 +776,34 @@ extracted, at the crossings and corners) showed N2 above its target wherever
 it was hot: 34 mV at fast_hot_low_supply and 43 mV at fast_hot. The OTA's
 2/2 um mirror load carries about 50 nA, and with fast devices at 105 C its
 diode sat at 55 mV, below 4 kT/q, so the mirror copied 48 nA as 73 nA and the
-pair needed 17 mV of input to balance it. The load is now 0.5/8 um (V_GS about
-160 mV there), and N2 stays within about 10 mV of its target.
+pair needed 17 mV of input to balance it.
 
 With fast devices, wcs passives, 1.32 V and -40 C the servo also ran out of
 range upward: its output cannot rise above the pair's tail, about 0.87 V with
 the reference at 3/8 of VDDA, and VTRIM had to reach about 0.9 V to turn the
-trim down far enough. The reference is now VDDA/2, which lifts the tail by
-about 0.13 V there. The servo then holds N2 at that crossing with 91 degrees of
-phase margin (level_loop bench), and with the reference at VDDA/2 the divider
-takes 0.64 of N2, so N2 settles at 0.78 of VDDA. That keeps N2 at fast_hot
-where the old offset had put it (1.035 V), because a lower N2 there pushes the
-equalizer's cascode M4 further into triode.
+trim down far enough.
 
-The next ``make crossings`` (doc/crossings.rst) with this servo meets every
-row at slow_bcs_cold_low_supply (THD -36.03 dB, 79.27 dBOhm) and at
-fast_wcs_cold_high_supply (THD -40.2 dB) except the decision estimate with the
-0.52 pF diode (0.74 and 0.50), which is the decision_snr row already listed
+The first fix took the mirror load to 0.5/8 um (N2 then within about 10 mV of
+its target everywhere, .op) and the reference to VDDA/2, with 0.64 of N2 so
+that N2 settled at 0.78 of VDDA, where the offset had held it at fast_hot.
+``make crossings`` with it met every row at slow_bcs_cold_low_supply and
+fast_wcs_cold_high_supply but the decision estimate, but ``bash .ci/run`` on a
+clean clone of 1a2ff80 failed code_error at fast_hot: the 2.0 pF diode
+calibrated to code 31 against 29 (0.63 dB), and the 0.52 pF diode to 7
+against 6. The .op at fast_hot was within a few mV of the earlier one, so the
+difference lies in the transient. The likely cause, not checked by a run of
+its own, is the 10 uA that the servo's tail takes while RST_N is low: a
+0.5/8 um load cannot carry it in saturation, so the servo leaves reset away
+from its target and has not settled when CAL_ON freezes it.
+
+The mirror is back at 2/2 um and N2 at 3/4 of VDDA (2/3 of N2 against
+VDDA/2). With that, the receiver at fast_hot calibrates to 29 and 6 again
+(``signoff sim signoff/receiver.toml receiver --corner fast_hot``), N2 sits
+about 30 mV above its target at 105 C as before, and the raised reference
+keeps the servo in range at 1.32 V and -40 C (N2 1.010 V against 0.99 V, 92
+degrees of phase margin, level_loop bench). ``make crossings`` at commit
+22b1dca meets every row at fast_wcs_cold_high_supply but the decision
+estimate with the 0.52 pF diode (0.54), which is the decision_snr row listed
 for the sign-off corners.
 
 The hot crossings at 1.08 V
@@ -803,12 +814,13 @@ equalizer's cascode M4 has its gate on VDDA, so X sits at VDDA - V_GS4 (0.70 V
 with fast devices) and M4 needs N2 above about 0.86 V to stay saturated. The
 buffer's NMOS input pair needs N2 below about 0.81 V, because its mirror
 diode takes 0.47 V from VDDA. The sink below SRC has 59 mV of slack in the
-dark, against about 60 mV by which SRC falls in the THD run. With the servo
-above, ``make crossings`` gives at fast_hot_low_supply and slow_hot_low_supply,
-2.0 pF diode: code 31 and 30 against flattest codes of 28, flatness 1.41 and
-0.89 dB, THD -33.9 and -32.0 dB, N2 headroom -36 and -33 mV, sink margin with
-light -86 and -97 mV, and flatness with light 0.86 and 1.22 dB. The 0.52 pF
-diode calibrates within one code there, with 0.53 and 0.37 dB.
+dark, against about 60 mV by which SRC falls in the THD run. ``make
+crossings`` at commit 22b1dca (the servo of the last section) gives at
+fast_hot_low_supply and slow_hot_low_supply, 2.0 pF diode: code 29 and 30
+against flattest codes of 28, flatness 0.59 and 0.89 dB, THD -34.0 and
+-32.2 dB, N2 headroom -28 and -13 mV, sink margin with light -87 and -98 mV,
+and flatness with light 1.09 and 1.23 dB. The 0.52 pF diode calibrates within
+one code there, with 0.38 and 0.37 dB, but 0.80 and 1.06 dB with light.
 
 Three attempts were run at fast_hot_low_supply with the 2.0 pF diode
 (``signoff sim bench/crossings.toml receiver`` and ``thd``, lna, eq and
@@ -835,6 +847,34 @@ different equalizer output stage (a cascode whose gate is not tied to VDDA,
 or no cascode with a lower-impedance load), or a bias that does not rise with
 temperature, which would mean redrawing eq and its layout. It stays listed in
 signoff/pending.
+
+THD with slow devices and bcs passives at -40 C
+-----------------------------------------------
+
+With slow devices, bcs passives, 1.08 V and -40 C (``make crossings`` at
+commit 22b1dca) THD is -35.7 dB against -36 dB, while every other row there
+but the decision estimate with the 0.52 pF diode (0.82) is met. N1 is clean
+(-44.5 dB); the rest comes after it, where M3 runs a little into triode at
+cold (.op: V_DS 18 mV short of V_DSAT) and the sink keeps about 40 mV. THD there
+improves as N2 rises, but a higher N2 costs the buffer's input pair its margin
+at fast_hot, where the servo's offset already puts N2 about 30 mV high. Three
+attempts, each with the THD bench at slow_bcs_cold_low_supply (``signoff sim
+bench/crossings.toml thd``):
+
+1. N2 at 0.78 of VDDA with the 0.5/8 um servo mirror (the first fix of the
+   last section but one): THD -36.03 dB, met, but code_error failed at
+   fast_hot in CI (code 31 against 29).
+2. N2 at 0.78 of VDDA with the 2/2 um mirror (0.64 of N2 against VDDA/2):
+   THD -36.09 dB, met, but N2 at fast_hot rises to 1.061 V and the buffer's
+   input pair there comes 4 mV out of saturation (.op at code 29), which fails
+   the n2_headroom row at a sign-off corner.
+3. N2 at 0.77 of VDDA: THD -35.96 dB, still short, with 8 mV of pair margin at
+   fast_hot.
+
+None is taken, and the case stays listed in signoff/pending. A servo whose
+target follows the buffer's input range (a replica of the input pair and its
+mirror diode) instead of a fixed fraction of VDDA would hold N2 higher at cold
+and lower when hot; that is a new circuit in the level cell.
 
 Model fit of the equalizer
 --------------------------

@@ -3,18 +3,18 @@
 package rx_params;
   localparam real R_IN = 1.660119e+04;
   localparam real C_IN = 1.673977e-13;
-  localparam real A1 = 3.724344e+00;
-  localparam real TAU_1 = 1.902404e-10;
-  localparam real A2 = 2.048704e-01;
-  localparam real R_EQ = 5.171800e+03;
-  localparam real C_SRC = 4.780445e-13;
+  localparam real A1 = 3.723400e+00;
+  localparam real TAU_1 = 1.898667e-10;
+  localparam real A2 = 2.048622e-01;
+  localparam real R_EQ = 5.172437e+03;
+  localparam real C_SRC = 4.772883e-13;
   localparam real C_PAR = 1.793292e-13;
   localparam real C_MIN = 1.153661e-12;
   localparam real RATIO = 1.065324e+00;
-  localparam real G_EQ = 6.366463e+01;
-  localparam real TAU_2 = 6.390134e-10;
-  localparam real A3 = 9.976875e-01;
-  localparam real B3_1 = 3.359558e-10;
-  localparam real B3_2 = 5.055687e-20;
+  localparam real G_EQ = 6.363977e+01;
+  localparam real TAU_2 = 6.332763e-10;
+  localparam real A3 = 9.970785e-01;
+  localparam real B3_1 = 3.320381e-10;
+  localparam real B3_2 = 5.002003e-20;
   localparam real I_STEP = 1.804966e-06;
 endpackage

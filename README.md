@@ -6,7 +6,7 @@ voltage for the on-chip ADC and slicer comes out at about 80 dBOhm and 80 MHz in
 high-impedance input stage integrates the photocurrent on the diode's capacitance, and an
 equalizer puts a zero on that pole. Because the pole moves with process and with the diode fitted,
 the zero's capacitor is a 5-bit bank, and the block finds its code by itself after reset. A slow
-servo holds the equalizer's output level at 0.78 of the supply, so the buffer keeps its input range
+servo holds the equalizer's output level at 3/4 of the supply, so the buffer keeps its input range
 over process, supply, temperature and light.
 
 ```
@@ -36,8 +36,8 @@ signoff/lna.toml, eq.toml and ceq_bank.toml (SIGNOFF PASS each), and the four pl
 caught. [doc/datasheet.rst](doc/datasheet.rst) is generated from the same run.
 
 The decision estimate with the small diode (decision_snr) is still missed after three recorded
-attempts (doc/failures.rst) and stays on [signoff/pending](signoff/pending), as do the hot crossings at
-1.08 V of doc/crossings.rst.
+attempts (doc/failures.rst) and stays on [signoff/pending](signoff/pending), as do two
+crossings of doc/crossings.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -114,14 +114,14 @@ The equalized response at tt with the 2.0 pF diode, from the receiver run of the
 Recorded outside CI, with lna, eq and ceq_bank extracted:
 
 - [doc/crossings.rst](doc/crossings.rst) (`make -j4 crossings`, 20 minutes and 120 CPU-minutes on
-  8 cores): the block benches, the receiver and THD at four crossings of the specification's
-  ranges. Slow devices with bcs passives at 1.08 V and -40 C, and fast devices with wcs passives at
-  1.32 V and -40 C, meet every row but the decision estimate with the 0.52 pF diode (0.74 and
-  0.50). At 105 C and 1.08 V, with fast or slow devices, the channel misses: the large diode
-  calibrates to code 31 and 30 against a flattest code of 28, with 1.41 and 0.89 dB of flatness
-  and -33.9 and -32.0 dB of THD, because the buffer's input pair and the equalizer's cascode cannot
-  both stay saturated there. This case is listed in signoff/pending, with three attempts in
-  doc/failures.rst.
+  8 cores, commit 22b1dca): the block benches, the receiver and THD at four crossings of the
+  specification's ranges. Fast devices with wcs passives at 1.32 V and -40 C meet every row but the
+  decision estimate with the 0.52 pF diode (0.54). Slow devices with bcs passives at 1.08 V and
+  -40 C miss THD by 0.3 dB (-35.7 dB). At 105 C and 1.08 V, with fast or slow devices, the
+  channel misses THD (-34.0 and -32.2 dB) and its rows with 2 uA of light, and with slow devices
+  the large diode calibrates to code 30 against 28 (0.89 dB), because the buffer's input pair and
+  the equalizer's cascode cannot both stay saturated there. Both cases are listed in
+  signoff/pending, with three attempts each in doc/failures.rst.
 - [doc/mismatch.rst](doc/mismatch.rst) (`make mismatch`): calibration at tt under 10 fixed-seed
   mismatch samples with both diodes. Every sample calibrates within one code of its flattest code
   (0 or 1 LSB), with 0.42 dB of flatness at worst.
@@ -181,7 +181,7 @@ gnuplot.
 | Port | Direction | Function |
 |---|---|---|
 | IN | analog in | photodiode anode; the cathode is at VDDA |
-| OUT | analog out | to the ADC and slicer, 2 pF, at about 0.78 of VDDA (0.94 V at 1.2 V) |
+| OUT | analog out | to the ADC and slicer, 2 pF, at about 3/4 of VDDA (0.92 V at 1.2 V) |
 | VREF | analog in | 0.6 V reference, sets the calibration step only |
 | CLK | in | 20 MHz, 50 % duty |
 | RST_N | in | low holds reset and lets the bias filters and the level servo settle fast, and its release starts calibration. Keep it low until 2 us after VDDA is in range. The release may come at any CLK phase, because the sequencer takes it through a two-flop synchronizer |
