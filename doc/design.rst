@@ -56,7 +56,7 @@ RST_N is low it gets 10 uA more, so it settles within the power-up time, and
 while CAL_ON is high a transmission gate holds its output, so it cannot
 answer the calibration step.
 
-.. list-table:: N2 at rest (.op on the schematic, code 27, 2.0 pF diode) and the buffer's input-pair margin (receiver bench of the sign-off run, lna, eq and ceq_bank extracted)
+.. list-table:: N2 at rest (n2_v of the level_loop bench) and the buffer's input-pair margin at the calibrated code (receiver bench), both from bash .ci/run on a clean clone of commit 5a00bd1, lna, eq and ceq_bank extracted
    :header-rows: 1
 
    * - Corner
@@ -65,16 +65,16 @@ answer the calibration step.
      - Buffer input pair, least V_DS - V_DSAT
    * - tt
      - 1.20 V
-     - 0.92 V
-     - 57 mV
+     - 0.917 V
+     - 63 mV
    * - slow_cold
      - 1.08 V
-     - 0.83 V
-     - 86 mV
+     - 0.821 V
+     - 90 mV
    * - fast_hot
      - 1.32 V
-     - 1.03 V
-     - 21 mV
+     - 1.022 V
+     - 30 mV
 
 At fast_hot the window is narrow from both sides, because M4's gate sits on
 VDDA, so X rises with the supply and N2 must stay a saturation voltage above

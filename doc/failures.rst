@@ -756,6 +756,16 @@ within CI's time. The calibration transients and the comparator bench now
 take steps of up to 0.3 ns, and the next run took 183 CPU-minutes. The codes
 of the six calibration runs were the same at 0.2 and 0.3 ns.
 
+Three clean-clone runs of ``bash .ci/run`` on 8 cores took 161 CPU-minutes
+and 28 minutes (commit 40898e3), 176 and 30 minutes (1a2ff80) and 195 and 33
+minutes (5a00bd1), against a budget of about 180 CPU-minutes and 30 minutes.
+The last two differ from the first in the level servo only, and nothing else
+ran beside the last one, so the cause of the rise is not known. The largest
+items are the six receiver runs (11 to 13 minutes of wall time each in the
+last run), the ten mismatch samples of the comparator bench (about 5 minutes
+each, a 16-trial ramp) and the powerup run (9 minutes). The comparator's ramp
+could become a successive approximation of 5 trials; that is not done yet.
+
 Crossings
 ---------
 

@@ -25,8 +25,8 @@ over process, supply, temperature and light.
 ## Results
 
 The sign-off table below is `spec/table.md` of `signoff run signoff/receiver.toml`, run by
-`bash .ci/run` on a clean clone of commit 40898e3 (28 minutes of wall time on 8 cores, 161
-CPU-minutes: 9596 s user and 74 s system). It gives the worst figure of each row over the three
+`bash .ci/run` on a clean clone of commit 5a00bd1 (33 minutes of wall time on 8 cores, 195
+CPU-minutes: 11642 s user and 81 s system). It gives the worst figure of each row over the three
 corners, both diodes and, where a row asks, 10 mismatch samples. The input stage, the equalizer and
 the C_eq bank are simulated from their extracted layouts in every transistor row, and the other
 blocks from their schematics, so signoff calls each figure "on the schematic". The model rows come
@@ -41,37 +41,37 @@ crossings of doc/crossings.rst.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mid-band transimpedance at 10 MHz, 2.0 pF diode, calibrated code | at least 79 | 80.373 | dBOhm | fast_hot cpd=2e-12 | 80.373 | 81.713 | met on the schematic |
-| -3 dB bandwidth after calibration, 2.0 pF diode | at least 80 | 140.89 | MHz | slow_cold cpd=2e-12 | 140.89 | 145.25 | met on the schematic |
-| Largest deviation from the 10 MHz gain, 200 kHz to 40 MHz, at the calibrated code, either diode | at most 0.8 | 0.42696 | dB | fast_hot cpd=5.2e-13 | 0.16886 | 0.42696 | met on the schematic |
-| The same deviation at the code that reset leaves, printed only | no limit | 2.8157 | dB | tt cpd=5.2e-13 | 2.7046 | 3.8498 | measured on the schematic (stretch) |
-| Flatness at the best of all 32 codes, under mismatch, either diode | at most 0.8 | 0.42702 | dB | tt cpd=5.2e-13 sample 2 | 0.12848 | 0.42702 | met on the schematic |
+| Mid-band transimpedance at 10 MHz, 2.0 pF diode, calibrated code | at least 79 | 80.492 | dBOhm | fast_hot cpd=2e-12 | 80.492 | 81.701 | met on the schematic |
+| -3 dB bandwidth after calibration, 2.0 pF diode | at least 80 | 140.43 | MHz | slow_cold cpd=2e-12 | 140.43 | 144.93 | met on the schematic |
+| Largest deviation from the 10 MHz gain, 200 kHz to 40 MHz, at the calibrated code, either diode | at most 0.8 | 0.42859 | dB | fast_hot cpd=5.2e-13 | 0.16594 | 0.42859 | met on the schematic |
+| The same deviation at the code that reset leaves, printed only | no limit | 2.8111 | dB | tt cpd=5.2e-13 | 2.6995 | 3.8515 | measured on the schematic (stretch) |
+| Flatness at the best of all 32 codes, under mismatch, either diode | at most 0.8 | 0.42351 | dB | tt cpd=5.2e-13 sample 2 | 0.13301 | 0.42351 | met on the schematic |
 | Calibration done after reset release, 20 MHz clock, whole circuit on transistors | at most 6 | 5.0396 | us | tt cpd=5.2e-13 | 5.0396 | 5.0396 | met on the schematic |
-| Input-referred noise, 1 to 80 MHz, 105 C, 2.0 pF diode, no photocurrent, code held at the best of 32 (.noise) | at most 40 | 27.892 | nA | fast_hot cpd=2e-12 temp=105 | 26.465 | 27.892 | met on the schematic |
-| Stretch: input-referred noise, 1 to 80 MHz, 105 C | at most 25 | 27.892 | nA | fast_hot cpd=2e-12 temp=105 | 26.465 | 27.892 | missed on the schematic (stretch) |
-| THD for 2 uA peak-to-peak photocurrent at 10 MHz, 2.0 pF diode | at most -36 | -37.168 | dB | slow_cold cpd=2e-12 | -45.565 | -37.168 | met on the schematic |
-| Stretch: THD for 2 uA peak-to-peak at 10 MHz | at most -42 | -37.168 | dB | slow_cold cpd=2e-12 | -45.565 | -37.168 | missed on the schematic (stretch) |
-| Supply power with calibration idle, from a transient | at most 6.2 | 3.5091 | mW | tt cpd=2e-12 | 3.5091 | 3.5091 | met on the schematic |
+| Input-referred noise, 1 to 80 MHz, 105 C, 2.0 pF diode, no photocurrent, code held at the best of 32 (.noise) | at most 40 | 27.824 | nA | fast_hot cpd=2e-12 temp=105 | 26.458 | 27.824 | met on the schematic |
+| Stretch: input-referred noise, 1 to 80 MHz, 105 C | at most 25 | 27.824 | nA | fast_hot cpd=2e-12 temp=105 | 26.458 | 27.824 | missed on the schematic (stretch) |
+| THD for 2 uA peak-to-peak photocurrent at 10 MHz, 2.0 pF diode | at most -36 | -37.149 | dB | slow_cold cpd=2e-12 | -45.403 | -37.149 | met on the schematic |
+| Stretch: THD for 2 uA peak-to-peak at 10 MHz | at most -42 | -37.149 | dB | slow_cold cpd=2e-12 | -45.403 | -37.149 | missed on the schematic (stretch) |
+| Supply power with calibration idle, from a transient | at most 6.2 | 3.5082 | mW | tt cpd=2e-12 | 3.5082 | 3.5082 | met on the schematic |
 | The sweep finds the best code, and the comparator decides correctly two codes below and two codes above it | at least 1 | 1 |  | tt cpd=5.2e-13 | 1 | 1 | met on the schematic |
 | Distance of the calibrated code from the best code of a 32-code sweep, either diode | at most 1 | 1 | LSB | tt cpd=2e-12 | 0 | 1 | met on the schematic |
 | Input-referred offset of the sampler, preamplifier and latch after auto-zero, under mismatch | at most 150 | 80 | uV | tt sample 3 | 0 | 80 | met on the schematic |
 | Phase margin of the unity-gain buffer loop with the 2 pF ADC load | at least 50 | 58.735 | deg | slow_cold | 58.735 | 75.034 | met on the schematic |
 | Phase margin of the calibration step source's regulation loop, loaded by IN as in the channel | at least 50 | 65.552 | deg | fast_hot | 65.552 | 113.82 | met on the schematic |
 | Beta-multiplier current within 5 % of its final value after the supply ramp, from all nodes at zero | at most 2 | 1.331 | us | slow_cold | 0.81192 | 1.331 | met on the schematic |
-| Mid-band transimpedance of the real-number model against the transistors at the same corner | at most 0.5 | 0.20259 | dB | fast_hot cpd=2e-12 | 0.070071 | 0.20259 | met on the schematic |
+| Mid-band transimpedance of the real-number model against the transistors at the same corner | at most 0.5 | 0.20186 | dB | fast_hot cpd=2e-12 | 0.068286 | 0.20186 | met on the schematic |
 | Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5 % derate | at least 0 | 9.645 | ns | tt | 9.645 | 9.645 | met |
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.118 | ns | tt | 0.118 | 0.118 | met |
-| Mid-band transimpedance of the real-number model at 10 MHz, 2.0 pF diode, at the code that the model calibrates to, with parameters from the corner's block runs | at least 79 | 80.575 | dBOhm | fast_hot cpd=2e-12 | 80.575 | 81.834 | met on the schematic |
-| Phase margin of the level servo that holds N2, loaded as in the channel | at least 50 | 92.45 | deg | tt | 92.45 | 94.5 | met on the schematic |
-| N2's margin to the top of the buffer's input range: the least V_DS - V_DSAT of the buffer's input pair at the calibrated code, which must stay saturated | at least 0 | 0.02044 | V | fast_hot cpd=5.2e-13 | 0.02044 | 0.08611 | met on the schematic |
+| Mid-band transimpedance of the real-number model at 10 MHz, 2.0 pF diode, at the code that the model calibrates to, with parameters from the corner's block runs | at least 79 | 80.693 | dBOhm | fast_hot cpd=2e-12 | 80.693 | 81.819 | met on the schematic |
+| Phase margin of the level servo that holds N2, loaded as in the channel | at least 50 | 91.747 | deg | tt | 91.747 | 93.068 | met on the schematic |
+| N2's margin to the top of the buffer's input range: the least V_DS - V_DSAT of the buffer's input pair at the calibrated code, which must stay saturated | at least 0 | 0.02977 | V | fast_hot cpd=5.2e-13 | 0.02977 | 0.089774 | met on the schematic |
 | The flattest code keeps two codes of the bank to spare at either end, either diode | at least 2, at most 29 | 2 |  | slow_cold cpd=5.2e-13 | 2 | 29 | met on the schematic |
-| The sink and its cascode stay saturated with 2 uA of average photocurrent: least \|V_DS\| - V_DSAT at the calibrated code | at least 0 | 0.024178 | V | fast_hot cpd=5.2e-13 | 0.024178 | 0.054358 | met on the schematic |
-| Flatness at the code calibrated in the dark, taken with 2 uA of average photocurrent, either diode | at most 0.8 | 0.42355 | dB | fast_hot cpd=5.2e-13 | 0.15741 | 0.42355 | met on the schematic |
-| One code's tail at the decision over the comparator offset limit plus 3 sigma of noise, an estimate from .noise (OUT through each hold's RC, kT/C and the preamplifier), either diode | at least 1 | 0.50197 |  | slow_cold cpd=5.2e-13 | 0.50197 | 1.7047 | missed on the schematic |
-| Flatness at the flattest code found at -40 C, taken at 105 C, and the other way round, either diode | at most 0.8 | 0.41574 | dB | tt cpd=5.2e-13 | 0.1198 | 0.41574 | met on the schematic |
+| The sink and its cascode stay saturated with 2 uA of average photocurrent: least \|V_DS\| - V_DSAT at the calibrated code | at least 0 | 0.023851 | V | fast_hot cpd=5.2e-13 | 0.023851 | 0.05435 | met on the schematic |
+| Flatness at the code calibrated in the dark, taken with 2 uA of average photocurrent, either diode | at most 0.8 | 0.41924 | dB | fast_hot cpd=5.2e-13 | 0.16176 | 0.41924 | met on the schematic |
+| One code's tail at the decision over the comparator offset limit plus 3 sigma of noise, an estimate from .noise (OUT through each hold's RC, kT/C and the preamplifier), either diode | at least 1 | 0.48301 |  | slow_cold cpd=5.2e-13 | 0.48301 | 1.7107 | missed on the schematic |
+| Flatness at the flattest code found at -40 C, taken at 105 C, and the other way round, either diode | at most 0.8 | 0.41721 | dB | tt cpd=5.2e-13 | 0.12426 | 0.41721 | met on the schematic |
 | Code after a 1 us VDDA ramp from zero with RST_N released 2 us later, against the flattest code, 0.52 pF diode | at most 1 | 0 | LSB | slow_cold cpd=5.2e-13 | 0 | 0 | met on the schematic |
 
 Figures for each corner and diode from the same run (lna, eq and ceq_bank extracted, the rest
@@ -80,31 +80,31 @@ out of the run's folders:
 
 | Figure | tt, 2.0 pF | tt, 0.52 pF | slow_cold, 2.0 pF | slow_cold, 0.52 pF | fast_hot, 2.0 pF | fast_hot, 0.52 pF |
 |---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz (dBOhm) | 81.6 | 81.6 | 81.7 | 81.5 | 80.4 | 80.3 |
-| -3 dB bandwidth (MHz) | 142 | 254 | 141 | 278 | 145 | 244 |
-| Flatness at the calibrated code (dB) | 0.42 | 0.42 | 0.23 | 0.35 | 0.17 | 0.43 |
-| Flatness at reset code 16 (dB) | 3.82 | 2.82 | 3.85 | 3.51 | 3.34 | 2.70 |
+| Transimpedance at 10 MHz (dBOhm) | 81.6 | 81.6 | 81.7 | 81.5 | 80.5 | 80.4 |
+| -3 dB bandwidth (MHz) | 142 | 253 | 140 | 278 | 145 | 245 |
+| Flatness at the calibrated code (dB) | 0.42 | 0.42 | 0.24 | 0.36 | 0.17 | 0.43 |
+| Flatness at reset code 16 (dB) | 3.82 | 2.81 | 3.85 | 3.50 | 3.34 | 2.70 |
 | Calibrated code | 26 | 3 | 25 | 2 | 29 | 6 |
 | Flattest code | 27 | 3 | 25 | 2 | 29 | 6 |
 | Calibration time (us) | 5.04 | 5.04 | 5.04 | 5.04 | 5.04 | 5.04 |
 | Supply power, calibration idle (mW) | 3.51 | 3.51 | 1.67 | 1.67 | 6.55 | 6.55 |
-| N2 headroom to the buffer (V) | 0.057 | 0.057 | 0.086 | 0.086 | 0.020 | 0.020 |
+| N2 headroom to the buffer (V) | 0.063 | 0.063 | 0.090 | 0.090 | 0.030 | 0.030 |
 | Sink margin with 2 uA of light (V) | 0.054 | 0.054 | 0.030 | 0.030 | 0.024 | 0.024 |
-| Flatness with 2 uA of light (dB) | 0.41 | 0.33 | 0.23 | 0.34 | 0.16 | 0.42 |
-| One code's tail at the decision (uV) | 993 | 435 | 809 | 308 | 1375 | 745 |
-| Decision noise, estimate from .noise (uV) | 205 | 180 | 180 | 155 | 219 | 198 |
-| Tail / (150 uV + 3 sigma) | 1.30 | 0.63 | 1.17 | 0.50 | 1.70 | 1.00 |
+| Flatness with 2 uA of light (dB) | 0.41 | 0.33 | 0.24 | 0.34 | 0.16 | 0.42 |
+| One code's tail at the decision (uV) | 1004 | 433 | 802 | 297 | 1387 | 745 |
+| Decision noise, estimate from .noise (uV) | 205 | 180 | 180 | 155 | 220 | 199 |
+| Tail / (150 uV + 3 sigma) | 1.31 | 0.63 | 1.16 | 0.48 | 1.71 | 1.00 |
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Noise, 1 to 80 MHz, 105 C, 2.0 pF (nA) | 27.0 | 26.5 | 27.9 |
-| THD, 2.0 pF (dB) | -40.3 | -37.2 | -45.6 |
+| Noise, 1 to 80 MHz, 105 C, 2.0 pF (nA) | 26.9 | 26.5 | 27.8 |
+| THD, 2.0 pF (dB) | -40.3 | -37.1 | -45.4 |
 | Buffer phase margin (deg) | 71.2 | 58.7 | 75.0 |
 | Step source phase margin (deg) | 90.1 | 113.8 | 65.6 |
-| Level servo phase margin (deg) | 92.4 | 92.9 | 94.5 |
+| Level servo phase margin (deg) | 91.7 | 92.1 | 93.1 |
 | Bias start-up (us) | 1.05 | 1.33 | 0.81 |
-| Model against transistors at 10 MHz (dB) | 0.070 | 0.120 | 0.203 |
-| Model transimpedance at 10 MHz (dBOhm) | 81.67 | 81.83 | 80.58 |
+| Model against transistors at 10 MHz (dB) | 0.068 | 0.118 | 0.202 |
+| Model transimpedance at 10 MHz (dBOhm) | 81.66 | 81.82 | 80.69 |
 
 The equalized response at tt with the 2.0 pF diode, from the receiver run of the same sign-off
 (lna, eq and ceq_bank extracted), drawn by tcl/plot_response.tcl as `make demo` draws it:
@@ -130,7 +130,7 @@ Recorded outside CI, with lna, eq and ceq_bank extracted:
   it (6 of the 20 points), never further, so the sequencer keeps the search result without an
   added code.
 - [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`): written from the sign-off build of
-  `bash .ci/run` on a clean clone of commit 40898e3 and from `make model-records` at the same commit.
+  `bash .ci/run` on a clean clone of commit 5a00bd1 and from `make model-records` at the same commit.
 
 Some runs of the mismatch and scan targets hit signoff's 30-minute limit on the loaded machine and
 were run again into subfolders of the same run folder, which the tables read first.
@@ -140,7 +140,7 @@ were run again into subfolders of the same run folder, which the tables read fir
 The input stage, the equalizer and the C_eq bank are drawn, each by one Magic script in layout/
 that places the kit's device generators. `make layout` writes their GDS into build/ and `make
 pictures` draws them. Areas are the bounding boxes of the GDS that `bash .ci/run` built on a
-clean clone of commit 40898e3 (doc/datasheet.rst, Layout).
+clean clone of commit 5a00bd1 (doc/datasheet.rst, Layout).
 
 | Block | Area | Picture |
 |---|---|---|
