@@ -122,13 +122,14 @@ Recorded outside CI, with lna, eq and ceq_bank extracted:
   the large diode calibrates to code 30 against 28 (0.89 dB), because the buffer's input pair and
   the equalizer's cascode cannot both stay saturated there. Both cases are listed in
   signoff/pending, with three attempts each in doc/failures.rst.
-- [doc/mismatch.rst](doc/mismatch.rst) (`make mismatch`): calibration at tt under 10 fixed-seed
+- [doc/mismatch.rst](doc/mismatch.rst) (`make mismatch`, last run before the reset synchronizer,
+  the cascode bias change and the servo's reference change, not run again since): calibration at tt under 10 fixed-seed
   mismatch samples with both diodes. Every sample calibrates within one code of its flattest code
   (0 or 1 LSB), with 0.42 dB of flatness at worst.
-- [doc/diode_scan.rst](doc/diode_scan.rst) (`make diode-scan`): calibration at tt with each diode
-  scaled over one code step in ten steps. The calibrated code lands on the flattest code or one below
-  it (6 of the 20 points), never further, so the sequencer keeps the search result without an
-  added code.
+- [doc/diode_scan.rst](doc/diode_scan.rst) (`make diode-scan`, run at commit e1ffe73): calibration
+  at tt with each diode scaled over one code step in ten steps. 13 of the 20 points land on the
+  flattest code and 7 one code off (six below, one above), none further, with 0.43 dB of flatness
+  at worst, so the sequencer keeps the search result without an added code.
 - [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`): written from the sign-off build of
   `bash .ci/run` on a clean clone of commit 5a00bd1 and from `make model-records` at the same commit.
 
