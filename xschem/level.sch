@@ -61,7 +61,7 @@ C {lab_pin.sym} 320 270 0 1 {name=la30 lab=TAIL}
 C {lab_pin.sym} 320 330 0 1 {name=la31 lab=OO}
 C {lab_pin.sym} 320 300 0 1 {name=la32 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=MLA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror load, 2/2 um: also carries the 10 uA of reset (0.5/8 um could not, see doc/failures.rst)} 640 340 0 0 0.2 0.2 {}
+T {mirror load, 2/2 um: a 0.5/8 um load removed the offset at 105 C but missed the code at fast_hot (doc/failures.rst)} 640 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 300 0 0 {name=la33 lab=DA}
 C {lab_pin.sym} 620 270 0 1 {name=la34 lab=DA}
 C {lab_pin.sym} 620 330 0 1 {name=la35 lab=VSSA}
