@@ -9,6 +9,10 @@ xbias vdda vssa iblna ibeq ibbuf ibstep ibpre iblvl bias
 xdstep ibstep ibstep vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
 xdpre ibpre ibpre vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
 
+* VREF from the microcontroller, behind its own output resistance
+vref vrefsrc 0 0.6
+rvref vrefsrc vref 2k
+
 * controls through a logic output resistance, calibration idle
 vrst rstsrc 0 {vddd}
 rrst rstsrc rst_n 300
@@ -37,7 +41,7 @@ xwout out vssa cparasitic c=60f
 
 * The servo output holds 20 pF and the trim gate is a small capacitance, so the loop
 * is cut there: the inductor closes it for DC and the capacitor drives the gate side.
-xlevel n2 vto iblvl rst_n cal_on vdda vssa level
+xlevel n2 vto iblvl rst_n cal_on vref vdda vssa level
 lcut vto vtg 1e9
 ccut drive vtg 1
 vdrive drive 0 dc 0 ac 1

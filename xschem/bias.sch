@@ -64,18 +64,18 @@ C {lab_pin.sym} 700 300 0 0 {name=l32 lab=PG}
 C {lab_pin.sym} 740 270 0 1 {name=l33 lab=VDDA}
 C {lab_pin.sym} 740 300 0 1 {name=l34 lab=VDDA}
 T {4x M4 for 20 uA, L 2u for ro} 770 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 300 0 0 {name=MO2 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 300 0 0 {name=MO2 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 330 0 1 {name=l35 lab=IBEQ}
-C {lab_pin.sym} 1060 300 0 0 {name=l36 lab=PG}
+C {lab_pin.sym} 1060 300 0 0 {name=l36 lab=CC}
 C {lab_pin.sym} 1100 270 0 1 {name=l37 lab=VDDA}
 C {lab_pin.sym} 1100 300 0 1 {name=l38 lab=VDDA}
-T {4x M4 for 20 uA, L 2u for ro} 1130 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 300 0 0 {name=MO3 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.5x M4C for 20 uA from the V_GS / R loop, which rises less with temperature than the constant-gm core} 1130 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 300 0 0 {name=MO3 l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 330 0 1 {name=l39 lab=IBBUF}
-C {lab_pin.sym} 1420 300 0 0 {name=l40 lab=PG}
+C {lab_pin.sym} 1420 300 0 0 {name=l40 lab=CC}
 C {lab_pin.sym} 1460 270 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 1460 300 0 1 {name=l42 lab=VDDA}
-T {4x M4 for 20 uA, L 2u for ro} 1490 220 0 0 0.2 0.2 {}
+T {1.5x M4C for 20 uA from the V_GS / R loop} 1490 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MO4 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 330 0 1 {name=l43 lab=IBSTEP}
 C {lab_pin.sym} 1780 300 0 0 {name=l44 lab=PG}
@@ -94,3 +94,50 @@ C {lab_pin.sym} 280 600 0 0 {name=la1 lab=PG}
 C {lab_pin.sym} 320 570 0 1 {name=la2 lab=VDDA}
 C {lab_pin.sym} 320 630 0 1 {name=la3 lab=IBLVL}
 C {lab_pin.sym} 320 600 0 1 {name=la4 lab=VDDA}
+T {V_GS / R reference for the equalizer and the buffer, whose current falls at hot where the constant-gm core rises} 0 760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M1C l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=lcM1Cd lab=CB}
+C {lab_pin.sym} -20 900 0 0 {name=lcM1Cg lab=CA}
+C {lab_pin.sym} 20 930 0 1 {name=lcM1Cs lab=VSSA}
+C {lab_pin.sym} 20 900 0 1 {name=lcM1Cb lab=VSSA}
+T {V_GS near 0.4 V at 13 uA sets the current through RC} 50 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 900 0 0 {name=M2C l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 870 0 1 {name=lcM2Cd lab=CC}
+C {lab_pin.sym} 340 900 0 0 {name=lcM2Cg lab=CB}
+C {lab_pin.sym} 380 930 0 1 {name=lcM2Cs lab=CA}
+C {lab_pin.sym} 380 900 0 1 {name=lcM2Cb lab=VSSA}
+T {closes the loop, wide so CA follows CB} 410 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 900 0 0 {name=RC w=1u l=120u model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 870 0 0 {name=lcRCa lab=CA}
+C {lab_pin.sym} 720 930 0 0 {name=lcRCb lab=VSSA}
+T {31 kOhm, 13 uA in the loop at tt} 770 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 900 0 0 {name=M3C l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 930 0 1 {name=lcM3Cd lab=CC}
+C {lab_pin.sym} 1060 900 0 0 {name=lcM3Cg lab=CC}
+C {lab_pin.sym} 1100 870 0 1 {name=lcM3Cs lab=VDDA}
+C {lab_pin.sym} 1100 900 0 1 {name=lcM3Cb lab=VDDA}
+T {diode, two 4 um units} 1130 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 900 0 0 {name=M4C l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 930 0 1 {name=lcM4Cd lab=CB}
+C {lab_pin.sym} 1420 900 0 0 {name=lcM4Cg lab=CC}
+C {lab_pin.sym} 1460 870 0 1 {name=lcM4Cs lab=VDDA}
+C {lab_pin.sym} 1460 900 0 1 {name=lcM4Cb lab=VDDA}
+T {feeds M1C, matches M3C} 1490 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=MS4 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 930 0 1 {name=lcMS4d lab=SU2}
+C {lab_pin.sym} 1780 900 0 0 {name=lcMS4g lab=VSSA}
+C {lab_pin.sym} 1820 870 0 1 {name=lcMS4s lab=VDDA}
+C {lab_pin.sym} 1820 900 0 1 {name=lcMS4b lab=VDDA}
+T {always-on weak pull-up} 1850 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MS5 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=lcMS5d lab=SU2}
+C {lab_pin.sym} -20 1200 0 0 {name=lcMS5g lab=CA}
+C {lab_pin.sym} 20 1230 0 1 {name=lcMS5s lab=VSSA}
+C {lab_pin.sym} 20 1200 0 1 {name=lcMS5b lab=VSSA}
+T {holds SU2 low once CA is up} 50 1120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1200 0 0 {name=MS6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1170 0 1 {name=lcMS6d lab=CC}
+C {lab_pin.sym} 340 1200 0 0 {name=lcMS6g lab=SU2}
+C {lab_pin.sym} 380 1230 0 1 {name=lcMS6s lab=VSSA}
+C {lab_pin.sym} 380 1200 0 1 {name=lcMS6b lab=VSSA}
+T {pulls CC low while the loop is off} 410 1120 0 0 0.2 0.2 {}
