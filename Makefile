@@ -109,12 +109,37 @@ model-records: all layout
 	tclsh tcl/model_records.tcl model/rx_params_tt.sv build/model_temperature build/model \
 	  "make model-records at commit $$(git rev-parse --short HEAD)"
 
-# The datasheet from a finished sign-off build and the model's records. DATASHEET_RUN names the
-# run that made SIGNOFF_BUILD, for example "bash .ci/run on a clean clone of commit 70b9d13", and
-# the GDS must be the one that run simulated.
+# Recorded outside CI: the model calibrated YIELD_CALIBRATIONS times for each corner and diode,
+# seeds 1 to N, with Gaussian noise at the latch and its parameters from the model bench at that
+# corner and diode. Sigma is decision_noise_uv of the receiver runs in SIGMA_RUN, a sign-off build
+# or a signoff sim folder. SIGMA overrides it in uV, as one number for every case or as
+# CORNER:CPD=UV pairs (SIGMA="tt:2e-12=205 tt:5.2e-13=180"). A case left without a sigma fails
+# the target before anything runs.
+.PHONY: decision-yield
+
+YIELD_CORNERS := tt slow_cold fast_hot
+YIELD_CALIBRATIONS ?= 300
+SIGMA_RUN ?=
+SIGMA ?=
+YIELD_OPTIONS = -corners "$(YIELD_CORNERS)" -diodes "2e-12 5.2e-13" -sigma-run "$(SIGMA_RUN)" -sigma '$(SIGMA)'
+
+decision-yield: all layout
+	tclsh tcl/decision_yield.tcl sigmas $(YIELD_OPTIONS)
+	rm -rf build/decision_yield
+	mkdir -p build/decision_yield
+	$(call record_sim,build/decision_yield/model,signoff/receiver.toml model \
+	  --corner $(subst $(space),$(,),$(YIELD_CORNERS)) --at cpd=5.2e-13$(,)2e-12)
+	tclsh tcl/decision_yield.tcl record $(YIELD_OPTIONS) -models build/decision_yield/model \
+	  -calibrations $(YIELD_CALIBRATIONS) -jobs $(RECORD_JOBS) -out doc/decision_yield.rst \
+	  -commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' plus uncommitted changes')"
+
+# The datasheet from a finished sign-off build, the model's records and the decision yield record,
+# which is required. DATASHEET_RUN names the run that made SIGNOFF_BUILD, for example "bash .ci/run
+# on a clean clone of commit 70b9d13", and the GDS must be the one that run simulated.
 SIGNOFF_BUILD ?= build/signoff
 MODEL_BUILD ?= build/model
 LAYOUT_BUILD ?= $(dir $(patsubst %/,%,$(SIGNOFF_BUILD)))layout
+YIELD_RECORD ?= doc/decision_yield.rst
 DATASHEET_RUN ?=
 
 .PHONY: datasheet
@@ -122,7 +147,8 @@ DATASHEET_RUN ?=
 datasheet:
 	bash .ci/install
 	tclsh tcl/datasheet.tcl -signoff $(SIGNOFF_BUILD) -model $(MODEL_BUILD) -layout $(LAYOUT_BUILD) \
-	  -python $(PYTHON_EXE) -run "$(DATASHEET_RUN)" -out doc/datasheet.rst -work build/datasheet
+	  -yield $(YIELD_RECORD) -python $(PYTHON_EXE) -run "$(DATASHEET_RUN)" -out doc/datasheet.rst \
+	  -work build/datasheet
 
 netlist: $(NETLISTS)
 

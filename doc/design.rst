@@ -216,6 +216,21 @@ tail. The preamplifier's share (120 uV after the auto-zero) and the channel's
 share in P - M (105 to 165 uV) are of the same size, so both the tail and the
 preamplifier's noise have to change to close the row.
 
+The channel model carries this noise at the latch. Every LATCH decision adds
+to P - M a draw from a Gaussian of rms sigma (the model's sigma input, in
+volts), taken by $dist_normal from an integer seed that is reloaded when
+CAL_ON rises, so each calibration can be repeated from its seed. With sigma
+at zero the model decides as before, which is how the logic bench runs it.
+``make decision-yield`` calibrates the model 300 times (seeds 1 to 300) at
+each corner and diode, with the parameters of the model bench at that corner
+and diode and with sigma from decision_noise_uv of a recorded receiver run
+(SIGMA_RUN and SIGMA in the Makefile). doc/decision_yield.rst gives for each
+case the flattest code, the code without noise, the histogram of calibrated
+codes and the shares one code and more than one code from the flattest code,
+misses included. A calibration more than one code off is one that the
+code_error row would fail, and the code without noise separates the model's
+own miss from what the noise adds.
+
 Benches
 -------
 
@@ -314,8 +329,9 @@ holds OUT through a 6 ns RC as the circuit does: an early hold follows OUT
 from 5 ns after its control's edge and holds at 15 ns, and a late hold
 follows OUT while its control is high. JOIN averages late-rise with
 early-fall on P and early-rise with late-fall on M, and LATCH compares
-P - M plus the comparator's offset. The model leaves out DC levels, noise and
-the level servo, which is held during calibration. Its flattest code is
+P - M plus the comparator's offset and the decision noise (see "Decision
+noise"). The model leaves out DC levels, the noise elsewhere and the level
+servo, which is held during calibration. Its flattest code is
 taken from its own response at 40 points a decade, as the benches take the
 transistors'.
 

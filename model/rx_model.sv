@@ -5,12 +5,15 @@
 // A1, the equalizer's zero and poles and the buffer's closed-loop poles, each a section in s
 // stepped every STEP_NS by the bilinear transform. The sampler holds OUT early and late after
 // each edge of STEP, JOIN averages the holds, and LATCH compares P - M with the comparator's
-// offset. DC levels, noise and the level servo, which is held during calibration, are left out.
+// offset and a Gaussian draw of the decision noise. DC levels, the noise elsewhere and the level
+// servo, which is held during calibration, are left out.
 module rx_model import rx_params::*; #(
   parameter real STEP_NS = 0.1
 ) (
   input  real         cpd,
   input  real         offset,
+  input  real         sigma,
+  input  int          seed,
   input  real         light,
   input  logic        cal_on,
   input  logic        az,
@@ -218,8 +221,18 @@ module rx_model import rx_params::*; #(
     end
   end
 
-  // Decision on LATCH's rising edge, held until the next one
-  always @(posedge latch)
-    comp <= #1 (p - m + offset > 0.0);
+  // Decision on LATCH's rising edge, held until the next one, with noise of rms SIGMA (V).
+  // The draws restart from SEED when CAL_ON rises, so that every calibration can be repeated
+  // from its seed alone. $dist_normal takes integer moments, so it draws in millionths of sigma.
+  int  noise_state;
+  real noise;
+
+  always @(posedge cal_on)
+    noise_state = seed;
+
+  always @(posedge latch) begin
+    noise = sigma * $dist_normal(noise_state, 0, 1000000) / 1.0e6;
+    comp <= #1 (p - m + offset + noise > 0.0);
+  end
 
 endmodule

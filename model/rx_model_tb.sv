@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 // The channel model calibrated by the sequencer, then one of: a 10 MHz tone at the code it
-// holds (+tone), a PRBS-7 pattern (+eye), or calibration over a list of diodes (+from +to +points)
+// holds (+tone), a PRBS-7 pattern (+eye), calibration over a list of diodes (+from +to +points),
+// or repeated calibration with decision noise, seeds 1 to N (+calibrations +sigma +cpd)
 module rx_model_tb;
 
   localparam real PI = 3.141592653589793;
@@ -14,6 +15,8 @@ module rx_model_tb;
   logic        comp;
   real         cpd = 2.0e-12;
   real         light = 0.0;
+  real         sigma = 0.0;
+  int          seed = 0;
   real         out;
 
   cal_seq sequencer (
@@ -22,8 +25,8 @@ module rx_model_tb;
   );
 
   rx_model model (
-    .cpd, .offset(0.0), .light, .cal_on, .az, .step, .er, .lr, .ef, .lf, .sela, .selb,
-    .join_caps, .latch, .therm, .out, .comp
+    .cpd, .offset(0.0), .sigma, .seed, .light, .cal_on, .az, .step, .er, .lr, .ef, .lf, .sela,
+    .selb, .join_caps, .latch, .therm, .out, .comp
   );
 
   always #25 clk = ~clk;
@@ -89,8 +92,8 @@ module rx_model_tb;
   endtask
 
   initial begin
-    real from, to, diode;
-    int points;
+    real from, to, diode, noise;
+    int points, calibrations;
     string file;
 
     if ($value$plusargs("tone=%s", file)) begin
@@ -110,6 +113,19 @@ module rx_model_tb;
       $display("code = %0d", code);
       $display("best_code = %0d", model.best_code());
       eye(file);
+    end else if ($value$plusargs("calibrations=%d", calibrations)) begin
+      if (!$value$plusargs("cpd=%f", diode) || !$value$plusargs("sigma=%f", noise))
+        $fatal(1, "give +cpd and +sigma (V) for the calibrations");
+      calibrate(diode);
+      $display("best_code = %0d", model.best_code());
+      $display("code_without_noise = %0d", code);
+      $display("# seed code");
+      sigma = noise;
+      for (int run = 1; run <= calibrations; run++) begin
+        seed = run;
+        calibrate(diode);
+        $display("%0d %0d", seed, code);
+      end
     end else begin
       if (!$value$plusargs("from=%f", from) || !$value$plusargs("to=%f", to)
           || !$value$plusargs("points=%d", points) || points < 2)

@@ -4,7 +4,8 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_columns gain_db_at flatness_db bandwidth thd_db \
-        integrate_noise crossing cal_time settle_time phase_margin best_code offset
+        integrate_noise crossing cal_time settle_time phase_margin best_code offset \
+        code_shares worst_case
 }
 
 # Input checks
@@ -564,6 +565,68 @@ proc measure::refine_codes {best last done} {
         if {$code ni $done} { lappend codes $code }
     }
     return $codes
+}
+
+# Calibrated codes against the flattest code, each calibration counted as it came. Returns the
+# number of calibrations, the histogram as code and count pairs in code order, and the shares
+# off by exactly one code (off_by_one) and by more than one (beyond_one).
+proc measure::code_shares {codes best} {
+    if {![regexp {^[0-9]+$} $best] || [scan $best %d best] != 1 || $best > 31} {
+        error "flattest code '$best' is not a code of the bank"
+    }
+    if {[catch {llength $codes} count]} {
+        error "codes is not a list"
+    }
+    if {$count == 0} {
+        error "no calibrated code"
+    }
+    set histogram [dict create]
+    set one 0
+    set beyond 0
+    set index 0
+    foreach code $codes {
+        if {![regexp {^[0-9]+$} $code] || [scan $code %d code] != 1 || $code > 31} {
+            error "calibration $index gave '$code', not a code of the bank"
+        }
+        dict incr histogram $code
+        set distance [expr {abs($code - $best)}]
+        if {$distance == 1} {
+            incr one
+        } elseif {$distance > 1} {
+            incr beyond
+        }
+        incr index
+    }
+    set pairs {}
+    foreach code [lsort -integer [dict keys $histogram]] {
+        lappend pairs $code [dict get $histogram $code]
+    }
+    return [dict create calibrations $count histogram $pairs \
+        off_by_one [expr {double($one) / $count}] beyond_one [expr {double($beyond) / $count}]]
+}
+
+# Name of the worst of several cases, each a name and its code_shares: the largest share more
+# than one code off, then the largest share off by one, the first listed on a tie
+proc measure::worst_case {cases} {
+    if {[catch {dict size $cases} count] || $count == 0} {
+        error "no case to compare"
+    }
+    set worst ""
+    dict for {name shares} $cases {
+        foreach key {beyond_one off_by_one} {
+            if {[catch {dict get $shares $key} share] || ![string is double -strict $share]} {
+                error "case $name has no share $key"
+            }
+            set $key $share
+        }
+        if {$worst eq "" || $beyond_one > $worst_beyond
+                || ($beyond_one == $worst_beyond && $off_by_one > $worst_one)} {
+            set worst $name
+            set worst_beyond $beyond_one
+            set worst_one $off_by_one
+        }
+    }
+    return $worst
 }
 
 proc measure::offset {inputs decisions} {

@@ -468,6 +468,63 @@ test codes-1.6 {the two passes find the minimum of a V-shaped curve, left and ri
     set found
 } -result {25 27}
 
+# code_shares and worst_case
+
+# Flattest code 27: two calibrations two codes below, one two above, five one below, two one above
+set calibrated {27 26 25 27 28 26 27 29 27 26 27 25 27 26 28 27 27 26 27 27}
+
+test code_shares-1.1 {histogram and shares, the far codes lying unequally on both sides} -body {
+    set shares [measure::code_shares $calibrated 27]
+    list [dict get $shares calibrations] [dict get $shares histogram] \
+        [near [dict get $shares off_by_one] 0.35 1e-12] [near [dict get $shares beyond_one] 0.15 1e-12]
+} -result {20 {25 2 26 5 27 10 28 2 29 1} ok ok}
+
+test code_shares-1.2 {the ends of the bank} -body {
+    set shares [measure::code_shares {0 1 2 31} 0]
+    list [dict get $shares histogram] [dict get $shares off_by_one] [dict get $shares beyond_one]
+} -result {{0 1 1 1 2 1 31 1} 0.25 0.5}
+
+test code_shares-1.3 {every calibration on the flattest code} -body {
+    set shares [measure::code_shares [lrepeat 300 26] 26]
+    list [dict get $shares histogram] [dict get $shares off_by_one] [dict get $shares beyond_one]
+} -result {{26 300} 0.0 0.0}
+
+test code_shares-1.4 {no calibration} -body {
+    measure::code_shares {} 27
+} -returnCodes error -result {no calibrated code}
+
+test code_shares-1.5 {a garbled code} -body {
+    measure::code_shares {27 26 2x 27} 27
+} -returnCodes error -result {calibration 2 gave '2x', not a code of the bank}
+
+test code_shares-1.6 {a code outside the bank} -body {
+    measure::code_shares {27 32} 27
+} -returnCodes error -result {calibration 1 gave '32', not a code of the bank}
+
+test code_shares-1.7 {a missing flattest code} -body {
+    measure::code_shares {27 26} {}
+} -returnCodes error -result {flattest code '' is not a code of the bank}
+
+test worst_case-1.1 {the larger share beyond one code wins in either order} -body {
+    set low [dict create off_by_one 0.4 beyond_one 0.02]
+    set high [dict create off_by_one 0.1 beyond_one 0.05]
+    list [measure::worst_case [dict create a $low b $high]] [measure::worst_case [dict create b $high a $low]]
+} -result {b b}
+
+test worst_case-1.2 {equal shares beyond one code, the larger share off by one wins in either order} -body {
+    set low [dict create off_by_one 0.1 beyond_one 0.05]
+    set high [dict create off_by_one 0.3 beyond_one 0.05]
+    list [measure::worst_case [dict create a $low b $high]] [measure::worst_case [dict create b $high a $low]]
+} -result {b b}
+
+test worst_case-1.3 {a case without its shares} -body {
+    measure::worst_case [dict create a [dict create off_by_one 0.1 beyond_one 0.0] b [dict create off_by_one 0.2]]
+} -returnCodes error -result {case b has no share beyond_one}
+
+test worst_case-1.4 {no case} -body {
+    measure::worst_case {}
+} -returnCodes error -result {no case to compare}
+
 # offset
 
 test offset-1.1 {unsorted ramp} -body {

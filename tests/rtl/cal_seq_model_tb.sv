@@ -22,8 +22,8 @@ module cal_seq_model_tb;
   );
 
   rx_model model (
-    .cpd, .offset, .light(0.0), .cal_on, .az, .step, .er, .lr, .ef, .lf, .sela, .selb,
-    .join_caps, .latch, .therm, .out, .comp
+    .cpd, .offset, .sigma(0.0), .seed(0), .light(0.0), .cal_on, .az, .step, .er, .lr, .ef, .lf,
+    .sela, .selb, .join_caps, .latch, .therm, .out, .comp
   );
 
   always #25 clk = ~clk;
