@@ -130,6 +130,13 @@ Recorded outside CI, with lna, eq and ceq_bank extracted:
   at tt with each diode scaled over one code step in ten steps. 13 of the 20 points land on the
   flattest code and 7 one code off (six below, one above), none further, with 0.43 dB of flatness
   at worst, so the sequencer keeps the search result without an added code.
+- [doc/decision_yield.rst](doc/decision_yield.rst) (`make decision-yield`, 29 minutes and
+  57 CPU-minutes, commit dc16114): 300 calibrations of the channel model at each corner and diode
+  with Gaussian noise at the latch. Sigma was given through SIGMA (205, 180, 180, 155, 220 and
+  199 uV for tt, slow_cold and fast_hot with the 2.0 and 0.52 pF diodes), not read from a receiver
+  run. With the 2.0 pF diode no calibration ends more than one code off at tt and fast_hot, and
+  13 % do at slow_cold. With the 0.52 pF diode 12 to 69 % do, and at fast_hot the model already
+  calibrates two codes below its flattest code without noise.
 - [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`): written from the sign-off build of
   `bash .ci/run` on a clean clone of commit 5a00bd1 and from `make model-records` at the same commit.
 
@@ -164,10 +171,11 @@ blocks and extracts them, runs the Icarus testbench of the sequencer, the d_cosi
 Tcl tests, and then `signoff run` on signoff/ceq_bank.toml, eq.toml, lna.toml and receiver.toml.
 .ci/run prints its wall time and its CPU time (user and system) at the end.
 
-Longer runs are make targets whose results are recorded in doc/: `make crossings`, `make mismatch`
-and `make diode-scan`. `make model-params` writes the model's typical parameters
+Longer runs are make targets whose results are recorded in doc/: `make crossings`, `make mismatch`,
+`make diode-scan` and `make decision-yield`. `make model-params` writes the model's typical parameters
 (model/rx_params_tt.sv), `make model-records` runs the model over diodes, temperature and a PRBS-7
-pattern, and `make datasheet` writes doc/datasheet.rst from a sign-off build and those records.
+pattern, and `make datasheet` writes doc/datasheet.rst from a sign-off build, those records and
+doc/decision_yield.rst.
 `make reltol-check` repeats the decide bench at reltol 1e-5 with 0.05 ns
 steps (doc/design_review.rst, F9).
 
