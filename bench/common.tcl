@@ -191,7 +191,9 @@ proc trial_controls {} {
 }
 
 # A MOS instance of a cell by its gate and its two channel nets, from the supplied netlist, so
-# that probes also find a finger of an extracted layout, where devices are renumbered
+# that probes also find a finger of an extracted layout, where devices are renumbered. The
+# result is the probe path prefix of the device in the channel instance xrx, such as
+# @n.xrx.xeq.xm3.nsg13_lv_nmos.
 proc find_mos {cell gate ends} {
     set handle [open [need_env SIGNOFF_NETLIST]]
     set text [string map {"\n+" " "} [read $handle]]
@@ -201,19 +203,47 @@ proc find_mos {cell gate ends} {
         if {[regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} { set inside 1; continue }
         if {!$inside} { continue }
         if {[regexp -nocase {^\s*\.ends} $line]} { break }
-        if {[regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_lv_[np]mos\s} $line -> name drain g source]
+        if {[regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\s} $line -> name drain g source model]
                 && [string equal -nocase $g $gate]
                 && [lsort [string tolower [list $drain $source]]] eq [lsort [string tolower $ends]]} {
-            return [string tolower $name]
+            return "@n.xrx.[dict get {bias xbias lna xlna eq xeq level xlevel buffer xbuf} $cell].[string tolower $name].[string tolower $model]"
         }
     }
     error "no MOS with gate $gate between $ends in $cell"
 }
 
 # ngspice lines that echo a device's saturation margin, |vds| - vdss, as NAME = value
-proc mos_margin {name path} {
-    set probe "@n.$path.nsg13_lv_nmos"
+proc mos_margin {name probe} {
     return "let margin = abs($probe\[vds\]) - $probe\[vdss\]\necho \"$name = \$&margin\"\n"
+}
+
+# Devices whose saturation the level rows hold: the buffer's input pair and output PMOS, the
+# equalizer's M3, and the sink with its cascode
+proc level_devices {} {
+    return [list pair_m1 [find_mos buffer INP {A TAIL}] pair_m2 [find_mos buffer INN {D2 TAIL}] \
+        output [find_mos buffer A {OUT VDDA}] m3 [find_mos eq N1 {N2 SRC}] \
+        sink [find_mos eq VNS {SK VSSA}] sink_cascode [find_mos eq VCS {SRC SK}]]
+}
+
+# ngspice lines that echo each level device's margin as PREFIX_NAME_margin, and the sink's output
+# resistance over R_eq as PREFIX_sink_ro_ratio. R_eq's current is M3's less the sink's.
+proc level_probes {prefix} {
+    set text ""
+    foreach {name probe} [level_devices] {
+        append text [mos_margin ${prefix}_${name}_margin $probe]
+    }
+    set sink [find_mos eq VNS {SK VSSA}]
+    set cascode [find_mos eq VCS {SRC SK}]
+    set m3 [find_mos eq N1 {N2 SRC}]
+    append text "let rout = (1 + ($cascode\[gm\] + $cascode\[gmb\]) / $cascode\[gds\]) / $sink\[gds\] + 1 / $cascode\[gds\]\n"
+    append text "let req = v(xrx.src) / (abs($m3\[ids\]) - abs($sink\[ids\]))\n"
+    append text "let ratio = rout / req\necho \"${prefix}_sink_ro_ratio = \$&ratio\"\n"
+    return $text
+}
+
+# The least of the named margins that a level_probes run printed
+proc least_margin {output prefix names} {
+    return [tcl::mathfunc::min {*}[lmap name $names {value $output ${prefix}_${name}_margin}]]
 }
 
 # Calibration with the sequencer in the loop, from reset release to the code it holds.
@@ -236,7 +266,7 @@ proc calibrate {title release stop {supply "{vdd}"}} {
     for {set bit 0} {$bit < 5} {incr bit} { append text "vci$bit code_in$bit 0 0\n" }
     append text "xseq clk rst_n cal_en code_in0 code_in1 code_in2 code_in3 code_in4 comp cal_on az step er lr ef lf sela selb join latch [thermometer] code0 code1 code2 code3 code4 cal_done cal_seq_ctl\n"
     append text ".control\n"
-    append text "save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(out) v(step) v(comp) v(latch) v(xrx.src) v(xrx.xeq.sk) i(vdda) v(xrx.p) v(xrx.m)\n"
+    append text "save v(rst_n) v(cal_done) v(code0) v(code1) v(code2) v(code3) v(code4) v(out) v(step) v(comp) v(latch) v(xrx.src) v(xrx.xeq.sk) i(vdda) v(xrx.p) v(xrx.m) v(xrx.xbank.p30)\n"
     append text "tran 0.1n $stop 0 $::max_step[expr {$supply eq "{vdd}" ? "" : " uic"}]\n"
     append text "wrdata $rundir/done.txt v(rst_n) v(cal_done)\n"
     append text "wrdata $rundir/out.txt v(out) v(step) v(comp) v(latch)\n"
@@ -244,6 +274,8 @@ proc calibrate {title release stop {supply "{vdd}"}} {
     append text "meas tran idd_idle avg i(vdda) from=[expr {$stop - 200e-9}] to=$stop\n"
     append text "meas tran src_min min v(xrx.src) from=$release to=$stop\n"
     append text "meas tran sink_drain_min min v(xrx.xeq.sk) from=$release to=$stop\n"
+    append text "meas tran off_plate_min min v(xrx.xbank.p30) from=$release to=$stop\n"
+    append text "meas tran off_plate_max max v(xrx.xbank.p30) from=$release to=$stop\n"
     append text ".endc\n"
     set output [run_deck calibration $text]
 
@@ -254,7 +286,7 @@ proc calibrate {title release stop {supply "{vdd}"}} {
     lassign [measure::read_columns [file join $rundir done.txt]] time reset - done
     dict set result code $code
     dict set result cal_time [measure::cal_time $time $reset $done [expr {$vddd / 2}]]
-    foreach name {idd_idle src_min sink_drain_min} {
+    foreach name {idd_idle src_min sink_drain_min off_plate_min off_plate_max} {
         dict set result $name [value $output $name]
     }
     return $result

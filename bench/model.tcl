@@ -27,7 +27,7 @@ append text [channel] [diode] [idle_controls] [static_code]
 append text ".param code=[lindex $fit_codes 0]\nvlight light 0 dc 0 ac 1\n.control\n"
 append text "save v(in) v(xrx.n1) v(xrx.n2) v(out) v(xrx.src)\nop\n"
 append text "let v_in = v(in)\nlet v_src = v(xrx.src)\necho \"v_in = \$&v_in\"\necho \"v_src = \$&v_src\"\n"
-append text "let gm3 = @n.xrx.xeq.[find_mos eq N1 {X SRC}].nsg13_lv_nmos\[gm\]\necho \"gm3 = \$&gm3\"\n"
+append text "let gm3 = [find_mos eq N1 {N2 SRC}]\[gm\]\necho \"gm3 = \$&gm3\"\n"
 foreach code $fit_codes {
     append text "alterparam code = $code\nreset\nac dec 40 100k 1g\n"
     append text "wrdata $rundir/nodes$code.txt v(in) v(xrx.n1) v(xrx.n2) v(out)\n"

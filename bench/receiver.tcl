@@ -28,6 +28,9 @@ figure bw_mhz [expr {[measure::bandwidth $freqs $mags 10e6] / 1e6}]
 figure power_mw $power
 figure src_min_v [dict get $calibration src_min]
 figure sink_drain_min_v [dict get $calibration sink_drain_min]
+# Bottom plate of the top bank cell during the search, off unless a trial sets code 31
+figure off_plate_min_v [dict get $calibration off_plate_min]
+figure off_plate_max_v [dict get $calibration off_plate_max]
 
 # The recorded scans need the calibration only
 if {[info exists env(CALIBRATION_ONLY)]} { exit 0 }
@@ -37,25 +40,20 @@ set text [deck_head "levels, noise and light at code $code, cpd $cpd"]
 append text [channel] [diode {{iph}}] [idle_controls] [static_code]
 append text ".param code=$code iph=0\nvlight light 0 dc 0 ac 1\n.control\n"
 append text "noise v(out) vlight dec 40 1k 1g\nsetplot noise1\nwrdata $rundir/onoise.txt onoise_spectrum\n"
-set devices [list pair_m1 xbuf.[find_mos buffer INP {A TAIL}] pair_m2 xbuf.[find_mos buffer INN {D2 TAIL}] \
-    sink xeq.[find_mos eq VNS {SK VSSA}] sink_cascode xeq.[find_mos eq VCS {SRC SK}]]
 foreach {state current} {dark 0 light 2e-6} {
-    append text "alterparam iph = $current\nreset\nop\n"
-    foreach {name device} $devices {
-        append text [mos_margin ${state}_${name}_margin xrx.$device]
-    }
-    append text "ac dec 40 100k 1g\nlet mag = abs(v(out)) * 1e6\nwrdata $rundir/ac_$state.txt mag\n"
+    append text "alterparam iph = $current\nreset\nop\n" [level_probes $state]
 }
+append text "ac dec 40 100k 1g\nlet mag = abs(v(out)) * 1e6\nwrdata $rundir/ac_light.txt mag\n"
 append text ".endc\n"
 set output [run_deck levels $text]
 
-proc margin {output state names} {
-    return [tcl::mathfunc::min {*}[lmap name $names {value $output ${state}_${name}_margin}]]
-}
 lassign [measure::read_columns [file join $rundir ac_light.txt]] freqs mags
-figure n2_headroom_v [margin $output dark {pair_m1 pair_m2}]
-figure sink_margin_v [margin $output dark {sink sink_cascode}]
-figure sink_margin_light_v [margin $output light {sink sink_cascode}]
+figure n2_headroom_v [least_margin $output dark {pair_m1 pair_m2}]
+figure output_margin_v [least_margin $output dark output]
+figure eq_margin_v [least_margin $output dark m3]
+figure sink_margin_v [least_margin $output dark {sink sink_cascode}]
+figure sink_ro_ratio [value $output dark_sink_ro_ratio]
+figure sink_margin_light_v [least_margin $output light {sink sink_cascode}]
 figure flatness_light_db [measure::flatness_db $freqs $mags 10e6 200e3 40e6]
 figure zt_light_dbohm [measure::gain_db_at $freqs $mags 10e6]
 
@@ -77,16 +75,17 @@ set output [run_deck tails $text]
 set tail [expr {abs([value $output held_$neighbour] - [value $output held_$code])}]
 
 # Estimate from .noise of P - M for bits 1 and 0: two trials 11 cycles apart, each with its four
-# holds weighted as JOIN shares them, every hold a first-order RC of about 6 ns ending 15 ns
+# holds weighted as JOIN shares them, every hold a first-order RC of about 6 ns ending 12 ns
 # (early) or 200 ns (late) after its edge. Noise common to holds close in time cancels here as
 # in the circuit. To that come kT/C of the eight 1 pF holds and the auto-zeroed preamplifier
 # (85 uV rms at 27 C from its own .noise, sampled twice).
 set hold_tau 6e-9
+set early_end 12e-9
 set holds {}
 foreach start [list 0 [expr {11 * $period}]] {
     set fall [expr {$start + 5 * $period}]
-    lappend holds [list [expr {$start + 200e-9}] 0.25 $hold_tau] [list [expr {$fall + 15e-9}] 0.25 $hold_tau]
-    lappend holds [list [expr {$start + 15e-9}] -0.25 $hold_tau] [list [expr {$fall + 200e-9}] -0.25 $hold_tau]
+    lappend holds [list [expr {$start + 200e-9}] 0.25 $hold_tau] [list [expr {$fall + $early_end}] 0.25 $hold_tau]
+    lappend holds [list [expr {$start + $early_end}] -0.25 $hold_tau] [list [expr {$fall + 200e-9}] -0.25 $hold_tau]
 }
 lassign [measure::read_columns [file join $rundir onoise.txt]] freqs density
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]

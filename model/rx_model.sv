@@ -158,10 +158,10 @@ module rx_model import rx_params::*; #(
 
   // Sampler: holds 0 to 3 are early-rise, late-rise, early-fall and late-fall, on sets A and B.
   // An early hold times itself from its control's edge: the averaging resistor is bypassed
-  // for the first 5 ns, then OUT is averaged for 10 ns and held.
+  // for the first 4 ns, then OUT is averaged for 8 ns and held.
   localparam real HOLD_TAU_NS = 6.0;
-  localparam real EARLY_START_NS = 5.0;
-  localparam real EARLY_END_NS = 15.0;
+  localparam real EARLY_START_NS = 4.0;
+  localparam real EARLY_END_NS = 12.0;
 
   real  hold [0:1][0:3];
   real  early_age [0:1];

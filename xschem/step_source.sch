@@ -64,8 +64,8 @@ C {lab_pin.sym} 580 300 0 0 {name=l33 lab=GATE}
 C {lab_pin.sym} 620 330 0 1 {name=l34 lab=FB}
 C {lab_pin.sym} 620 270 0 1 {name=l35 lab=VDDA}
 C {lab_pin.sym} 620 300 0 1 {name=l36 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MP1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {copy of MP0, L 2 um for matching} 940 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MP1 l=2u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.3x MP0, about 2.3 uA of step, as much as the sink cascode keeps its margin for at the bottom of the step} 940 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 300 0 0 {name=l37 lab=GATE}
 C {lab_pin.sym} 920 330 0 1 {name=l38 lab=COPY}
 C {lab_pin.sym} 920 270 0 1 {name=l39 lab=VDDA}
@@ -81,8 +81,8 @@ C {lab_pin.sym} 1480 300 0 0 {name=l45 lab=STEPT}
 C {lab_pin.sym} 1520 330 0 1 {name=l46 lab=DUMP}
 C {lab_pin.sym} 1520 270 0 1 {name=l47 lab=COPY}
 C {lab_pin.sym} 1520 300 0 1 {name=l48 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MND l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {dump diode near the IN level, so MP1 sees the same drain voltage either way} 1840 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MND l=1u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dump diode near the IN level at the larger step, so MP1 sees the same drain voltage either way} 1840 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 300 0 0 {name=l49 lab=DUMP}
 C {lab_pin.sym} 1820 270 0 1 {name=l50 lab=DUMP}
 C {lab_pin.sym} 1820 330 0 1 {name=l51 lab=VSSA}
