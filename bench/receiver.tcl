@@ -37,7 +37,7 @@ set text [deck_head "levels, noise and light at code $code, cpd $cpd"]
 append text [channel] [diode {{iph}}] [idle_controls] [static_code]
 append text ".param code=$code iph=0\nvlight light 0 dc 0 ac 1\n.control\n"
 append text "noise v(out) vlight dec 40 1k 1g\nsetplot noise1\nwrdata $rundir/onoise.txt onoise_spectrum\n"
-set devices [list pair_m1 xbuf.[find_mos buffer INP {A TAIL}] pair_m2 xbuf.[find_mos buffer INN {D2 TAIL}] \
+set devices [list pair_m1 xbuf.[find_mos buffer INP {F1 TAIL}] pair_m2 xbuf.[find_mos buffer INN {F2 TAIL}] \
     sink xeq.[find_mos eq VNS {SK VSSA}] sink_cascode xeq.[find_mos eq VCS {SRC SK}]]
 foreach {state current} {dark 0 light 2e-6} {
     append text "alterparam iph = $current\nreset\nop\n"

@@ -106,6 +106,124 @@ schematic is written by ceq_bank.tcl.
 
 At tt the best codes are 27 with the 2.0 pF diode and 2 with the 0.52 pF one.
 
+Output buffer
+-------------
+
+The buffer (xschem/buffer.sch) follows N2 at unity gain into OUT, which drives
+the 2 pF ADC and the calibration sampler. It is sized for N2 at VDDA - 0.3 V,
+with an input range that reaches VDDA - 0.1 V at every corner. The NMOS pair
+M1/M2 (40/0.2 um, 100 uA each) therefore works into two fold nodes, F1 and F2,
+that sit only about one saturation voltage below VDDA. The PMOS sources MS1
+and MS2 (9 units of 20 uA) feed them, and the cascodes MC1 and MC2 (48/0.13
+um) carry the remaining 95 uA on. MC1 delivers it to A, the gate of the output
+PMOS MP. MC2 delivers it to the NMOS summing mirror MM1/MM2, which takes it
+back out of B, the gate of MN. Between A and B the floating pair MF1/MF2,
+biased by the replica chains MPR/MF1R and MNR/MF2R, holds the output stage at
+0.5 mA at tt (MP and MN are 15 times MPR and MNR). C1 and C2 (0.32 pF) with R1
+and R2 (1.2 kOhm) are the Miller capacitors from OUT to both gates.
+
+The cascode gate PCAS comes from MCD, a quarter of MC1, stacked on MCT, a
+short PMOS that runs in triode at 20 uA. F1 and F2 then sit at PT, and MCT's
+drop follows the saturation voltage of the sources over process, temperature
+and bias current. MS1 and MS2 stay 1 to 63 mV above saturation at the
+corners of the table below. MPB, the unit diode of the sources, sits behind
+MPBC, so that it sees the same V_DS as MS1.
+
+Two voltage budgets set most of the sizes. Above A, the V_SG of MP has to
+cover the drops of MS1 and MC1. That is tightest at 105 C with fast devices,
+where both sit near the 0.18 to 0.2 V floor of PMOS saturation, so MP runs
+at a fairly high current density (96/0.13 um). Its own V_DSAT still leaves 65 mV
+with OUT at VDDA - 0.3 V at fast_hot. At 1.08 V and -40 C the opposite
+happens. MP, MN and the floating pair do not fit in the supply at the nominal
+current, MF1 starves and the NMOS loop alone sets the output current. MF2 is
+four replicas of MF2R wide, so that it still matches MF2R when it carries all
+of the class-AB current, and the output stage keeps about 0.19 mA there. MN
+has L = 0.3 um, because its lower threshold gives the floating pair more room
+when cold.
+
+.. list-table:: Buffer with the 2 pF load. Phase margin, unity-gain frequency and supply current from the buffer_loop bench (signoff sim, schematic). The least V_DS - V_DSAT of M1 and M2 and that of MP come from hand runs of the same deck, one .op at each INP level. OUT follows INP within 3 mV.
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin
+     - GBW
+     - IDD
+     - Pair, INP at VDDA - 0.1 V
+     - Pair, VDDA - 0.3 V
+     - MP, OUT at VDDA - 0.3 V
+     - MP, VDDA - 0.25 V
+   * - tt
+     - 73.8 deg
+     - 383 MHz
+     - 0.98 mA
+     - 221 mV
+     - 395 mV
+     - 126 mV
+     - 75 mV
+   * - slow_cold
+     - 66.8 deg
+     - 248 MHz
+     - 0.46 mA
+     - 375 mV
+     - 553 mV
+     - 185 mV
+     - 134 mV
+   * - fast_hot
+     - 74.3 deg
+     - 502 MHz
+     - 1.69 mA
+     - 59 mV
+     - 230 mV
+     - 65 mV
+     - 12 mV
+   * - fast_hot_low_supply
+     - 75.7 deg
+     - 382 MHz
+     - 1.28 mA
+     - 60 mV
+     - 230 mV
+     - 84 mV
+     - 32 mV
+   * - slow_hot_low_supply
+     - 69.5 deg
+     - 313 MHz
+     - 0.94 mA
+     - 185 mV
+     - 358 mV
+     - 113 mV
+     - 62 mV
+   * - slow_bcs_cold_low_supply
+     - 59.6 deg
+     - 316 MHz
+     - 0.54 mA
+     - 369 mV
+     - 547 mV
+     - 184 mV
+     - 133 mV
+   * - fast_wcs_cold_high_supply
+     - 78.8 deg
+     - 423 MHz
+     - 0.96 mA
+     - 255 mV
+     - 431 mV
+     - 141 mV
+     - 90 mV
+
+The tail MT stays saturated down to VDDA - 0.4 V at the input, and is 6 mV
+short of it at VDDA - 0.45 V with slow devices at 105 C and 1.08 V. The input
+noise from 1 to 80 MHz is 73 uV rms at tt (16 nV/rtHz at 1 MHz, 8 to 9 nV/rtHz
+from 10 to 80 MHz, from .noise of the follower), and MS1 and MS2 give about
+half of its power. Noise on PB and IB reaches F1 and F2 equally and cancels
+between A and B. With 20 mV peak-to-peak at 10 MHz on OUT, HD2 is -87 to
+-94 dB at the seven corners of the table.
+
+The unity-gain frequency follows IB. With IB held at 20 uA by an ideal source,
+the least phase margin over the same corners is 58 degrees, and at 25 uA it is
+56 degrees. At 32 uA it falls to 49 degrees at 930 MHz with fast devices, wcs
+passives, 1.32 V and -40 C, so a bias cell that delivers more than about 25 uA
+when cold needs this margin checked again. At 12 uA the unity-gain frequency
+at tt is 250 MHz.
+
 Calibration
 -----------
 

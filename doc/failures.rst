@@ -635,6 +635,34 @@ Other limits
 - With 4 pF on OUT (calibration) the closed-loop step overshoots by 8 % at tt
   and 10 % at slow_cold, and the response peaks by 1.5 dB at slow_cold.
 
+Folded buffer, first cut
+------------------------
+
+The mirror-loaded buffer above gave way to a folded input stage, so that its
+input range reaches VDDA - 0.1 V (doc/design.rst, "Output buffer"). The first
+folded cut lost much of its phase margin, 53.8 degrees at tt and 36.5 at
+slow_bcs_cold_low_supply against 71.2 and 52.1 before, in hand runs of the
+buffer_loop deck. With ideal current sources driving A and B in place of the
+first stage, tt gave 78.7 degrees, so the loss was in the fold. Each fold
+node carried about 160 fF, most of it from the 144/0.5 um sources, against
+1.2 mS in its cascode, which is a pole near 1.2 GHz, and the 16/0.5 um summing
+mirror added one near 1.6 GHz on half of the signal. The sources are now
+72/0.25 um and the cascodes 48/0.13 um, which moves the fold poles to about
+2.6 GHz, and the 12/0.25 um mirror has its pole near 3.6 GHz.
+
+The same cut took PCAS from a single PMOS diode. That put 0.27 V across the
+sources at tt and 0.32 V at fast_hot_low_supply, where the input pair fell
+49 mV out of saturation at VDDA - 0.1 V. The diode now sits on MCT, a short
+PMOS in triode whose drop follows the sources' saturation voltage, and the
+pair keeps at least 59 mV there.
+
+The next version reached 411 MHz and 72.7 degrees at tt with 160 uA in the
+pair and a 1.6 kOhm zero resistor. The resistor lifts the loop gain only near
+the crossover, and at 10 MHz the loop gain was about a fifth lower than
+before. The follower drooped by 0.39 dB at 100 MHz, and the channel's
+bandwidth at tt fell from 141 to about 129 MHz (sweep bench, 2.0 pF diode).
+With 200 uA in the pair and 1.2 kOhm the receiver bench gives 134 MHz at tt.
+
 Decision path
 -------------
 
