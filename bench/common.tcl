@@ -220,7 +220,7 @@ proc mos_margin {name probe} {
 # Devices whose saturation the level rows hold: the buffer's input pair and output PMOS, the
 # equalizer's M3, and the sink with its cascode
 proc level_devices {} {
-    return [list pair_m1 [find_mos buffer INP {A TAIL}] pair_m2 [find_mos buffer INN {D2 TAIL}] \
+    return [list pair_m1 [find_mos buffer INP {F1 TAIL}] pair_m2 [find_mos buffer INN {F2 TAIL}] \
         output [find_mos buffer A {OUT VDDA}] m3 [find_mos eq N1 {N2 SRC}] \
         sink [find_mos eq VNS {SK VSSA}] sink_cascode [find_mos eq VCS {SRC SK}]]
 }
