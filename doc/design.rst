@@ -395,9 +395,10 @@ leave the drawn blocks.
        one array of equal units, the PMOS mirror in one row on one gate line
      - A1 at 10 MHz
    * - eq
-     - 14,700 um2
-     - the sink in two facing rows beside its reference, MPBL, MPC and MPB
-       in one row, MPT beside MPBL
+     - 21,893 um2
+     - the sink in four pairs of facing rows around a middle row of six
+       reference cells, each with two fingers of MNB and two of MN2 and every
+       other one mirrored, MPBL, MPC and MPB in one row, MPT beside MPBL
      - gain from N1 to N2 at 10 MHz and 200 kHz
    * - ceq_bank
      - 21,673 um2

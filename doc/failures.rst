@@ -208,6 +208,11 @@ Layout rule failures met while drawing
   row of p+ taps sits beside it.
 - A port label on a generator's own gate bar is not top-cell metal, so LVS saw
   VTRIM unlabelled. The label sits on a piece of top-cell Metal1 over the bar.
+- In the redrawn equalizer, a tap strip 143.4 um long had its end contacts only
+  0.05 um inside the Activ (Cnt.c, Cnt.g2), while the 142.51 um strips beside it
+  passed. Magic centres a strip's contacts on their 0.34 um pitch, so the margin
+  at the ends depends on the strip's length. All six tap rows of the sink now
+  have the 142.51 um length, which leaves 0.115 um.
 
 Step source loop margin at fast_hot
 -----------------------------------

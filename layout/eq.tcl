@@ -70,6 +70,10 @@ proc strip_top {y w} { return [expr {$y + $w / 2.0 - 0.165}] }
 proc gate_y {y w} { return [expr {$y + $w / 2.0 + 0.125}] }
 proc gate_y_bottom {y w} { return [expr {$y - $w / 2.0 - 0.125}] }
 
+# the same with the gate bar below
+proc low_strip_bottom {y w} { return [expr {$y - $w / 2.0 + 0.165}] }
+proc low_strip_top {y w} { return [expr {$y + $w / 2.0 + 0.025}] }
+
 # vias on every other strip: parity 0 takes the outer strips
 proc tap_strips {level x l nf parity ys} {
     for {set k $parity} {$k <= $nf} {incr k 2} {
@@ -77,11 +81,13 @@ proc tap_strips {level x l nf parity ys} {
     }
 }
 
-# Metal1 from the strips of one parity down to a rail
-proc drop_strips {x l nf parity rail_y bottom} {
+# Metal1 from the strips of one parity to a rail, which may lie above or below them
+proc strips_to_rail {x l nf parity rail_y end} {
+    set low [expr {min($rail_y, $end)}]
+    set high [expr {max($rail_y, $end)}]
     for {set k $parity} {$k <= $nf} {incr k 2} {
         set xs [strip $x $l $nf $k]
-        rect metal1 [expr {$xs - 0.15}] $rail_y [expr {$xs + 0.15}] [expr {$bottom + 0.1}]
+        rect metal1 [expr {$xs - 0.15}] $low [expr {$xs + 0.15}] $high
     }
 }
 
@@ -109,257 +115,338 @@ cellname rename (UNNAMED) eq
 drc off
 
 # floorplan (um)
-set right 129.5
-set vdd_y 32.5
-set well_bottom 31.6
-set well_top 39.8
-set well_right 101.0
-set gate_line 39.3
-set cap_y 46.5
+# The sink fills the bottom, the cascode band with MSKC and M3 sits on it, the PMOS row on the
+# band and the capacitors on top. SRC leaves on TopMetal1 at the left edge at the height the
+# bank's strap has, IB and RST_N at the bottom edge.
+set right 144.5
+set sk_x 72.03
+set taps {0.5 14.15 27.8 35.01 48.66 62.31}
+set pairs {4.2 10.45 17.85 24.1 38.71 44.96 52.36 58.61}
+set row_to_tap 3.7
+set ref_y 31.5
+set c_y 68.32
+set vdd_y 75.2
+set well_bottom 74.3
+set gate_line 82.0
+set well_top 82.5
+set cap_y 84.5
+set ib_x 82.1
+set rst_in_x 98.45
+set vpbd_lane 133.45
+set ib_lane 136.0
+set vns_lane 139.0
 
-# Sink: MSK in two rows of 32 fingers, gates facing each other on one VNS line, with its
-# references MNB, MN2 and MCD at the end of the lower row.
-set sk_x 40.3
-set row_a 4.2
-set row_b 10.45
-mos MSKA sg13_lv_nmos $sk_x $row_a 5 2 32 top
-mos MSKB sg13_lv_nmos $sk_x $row_b 5 2 32 bottom
-set mnb_x 82.1
-set mn2_x 88.2
-set mcd_x 93.1
-set mcd_w 1.3
-set mcd_l 1
-mos MNB sg13_lv_nmos $mnb_x $row_a 5 2 2 top
-mos MN2 sg13_lv_nmos $mn2_x $row_a 5 2 2 top
-mos MCD sg13_lv_nmos $mcd_x $row_a $mcd_w $mcd_l 1 top
-
-# VNS line between the two rows
-set sk_left [strip $sk_x 2 32 0]
-set sk_right [strip $sk_x 2 32 32]
-rect metal1 $sk_left [expr {$row_a + 2.545}] $sk_right [expr {$row_b - 2.545}]
-
-# sink sources: the lower row straight to the rail, the upper row on Metal3
-drop_strips $sk_x 2 32 0 0.5 [strip_bottom $row_a 5]
-tap_strips 2 $sk_x 2 32 0 {11.8 12.6}
-rect metal3 0.6 11.5 [expr {$sk_right + 0.2}] 12.9
-stack 0.8 12.2 1 3
-rect metal1 0.3 0 1.3 27.0
-
-# SK: one Metal3 plate over both rows
-tap_strips 2 $sk_x 2 32 1 {5.0 6.0 8.6 9.6}
-rect metal3 [strip $sk_x 2 32 1] 4.7 [strip $sk_x 2 32 31] 10.0
-
-# MSKC and M3 in one row, SRC between them on one Metal3 plate
-set c_y 19.2
-set mskc_x 16.3
-set m3_x 43.3
-set m3_y [expr {$c_y + 2.5}]
-mos MSKC sg13_lv_nmos $mskc_x $c_y 10 0.5 32 bottom
-mos M3 sg13_lv_nmos $m3_x $m3_y 5 0.2 40 bottom
-tap_strips 2 $mskc_x 0.5 32 1 {20.2 21.1}
-tap_strips 2 $m3_x 0.2 40 0 {20.2 21.1}
-set src_left [expr {[strip $mskc_x 0.5 32 1] - 0.2}]
-set src_right [expr {[strip $m3_x 0.2 40 40] + 0.2}]
-rect metal3 $src_left 19.75 $src_right 21.55
-
-# SK up to MSKC on Metal4
-tap_strips 2 $mskc_x 0.5 32 0 {15.5 16.5}
-rect metal3 [expr {[strip $mskc_x 0.5 32 0] - 0.2}] 15.2 [expr {[strip $mskc_x 0.5 32 32] + 0.2}] 16.8
-foreach x {5.0 15.0 25.0} {
-    rect metal4 [expr {$x - 0.3}] 5.3 [expr {$x + 0.3}] 16.5
-    rect via3 [expr {$x - 0.1}] 5.4 [expr {$x + 0.1}] 5.6
-    rect via3 [expr {$x - 0.1}] 16.0 [expr {$x + 0.1}] 16.2
+# Sink: MSK in four pairs of 32-finger rows, gates facing each other on one VNS line per pair.
+# The references MNB and MN2 take a row of their own in the middle, so the sink's centroid is
+# theirs. Each reference cell has two fingers of each, and every other cell is mirrored.
+set index 0
+foreach {a b} $pairs {
+    mos MSK${index}A sg13_lv_nmos $sk_x $a 5 4 32 top
+    mos MSK${index}B sg13_lv_nmos $sk_x $b 5 4 32 bottom
+    incr index
+}
+set sk_left [strip $sk_x 4 32 0]
+set sk_right [strip $sk_x 4 32 32]
+set ref_pitch [expr {($sk_right - $sk_left - 4 * 4.38) / 5.0}]
+for {set i 0} {$i < 6} {incr i} {
+    mos REF$i sg13_lv_nmos [expr {$sk_x + ($i - 2.5) * $ref_pitch}] $ref_y 5 4 4 top
 }
 
-# R_eq from SRC down to a VSSA strip of MSKB
-set req_x [strip $sk_x 2 32 14]
-set req_y 16.0
+# tap rows between the pairs, joined at the left edge
+# Magic centres a row of tap contacts in its strip, so every strip keeps this length, at which
+# the end contacts stay 0.11 um inside the Activ (Cnt.c, Cnt.g2).
+foreach y $taps {
+    rect metal1 0.3 [expr {$y - 0.5}] [expr {$sk_right + 1.3}] [expr {$y + 0.5}]
+    rect psc 0.6 [expr {$y - 0.2}] [expr {$sk_right + 1.0}] [expr {$y + 0.2}]
+}
+rect metal1 0.3 0 1.3 [expr {[lindex $taps end] + 0.5}]
+
+# sink sources down or up to the nearest tap row
+foreach {a b} $pairs {
+    strips_to_rail $sk_x 4 32 0 [expr {$a - $row_to_tap}] [expr {[strip_bottom $a 5] + 0.1}]
+    strips_to_rail $sk_x 4 32 0 [expr {$b + $row_to_tap}] [expr {[low_strip_top $b 5] - 0.1}]
+}
+
+# VNS line between the rows of each pair, out to a stack on the VNS lane
+foreach {a b} $pairs {
+    rect metal1 $sk_left [expr {$a + 2.545}] [expr {$vns_lane + 0.2}] [expr {$b - 2.545}]
+    stack $vns_lane [expr {($a + $b) / 2.0}] 1 4
+}
+rect metal4 [expr {$vns_lane - 0.3}] [expr {([lindex $pairs 0] + [lindex $pairs 1]) / 2.0}] [expr {$vns_lane + 0.3}] [expr {$gate_line + 1.0}]
+
+# SK: one Metal3 plate over the drains of each pair
+foreach {a b} $pairs {
+    tap_strips 2 $sk_x 4 32 1 [list [expr {$a + 0.8}] [expr {$a + 1.8}] [expr {$b - 1.8}] [expr {$b - 0.8}]]
+    rect metal3 [expr {[strip $sk_x 4 32 1] - 0.2}] [expr {$a + 0.5}] [expr {[strip $sk_x 4 32 31] + 0.2}] [expr {$b - 0.5}]
+}
+
+# references: sources to the tap row below, IB strips tied to the gate bar, two Metal3 bars
+set ib_bar [expr {$ref_y + 1.6}]
+set vpbd_bar [expr {$ref_y - 1.0}]
+for {set i 0} {$i < 6} {incr i} {
+    set x [expr {$sk_x + ($i - 2.5) * $ref_pitch}]
+    strips_to_rail $x 4 4 0 [expr {$ref_y - $row_to_tap}] [expr {[strip_bottom $ref_y 5] + 0.1}]
+    if {$i % 2 == 0} {
+        lassign {1 3} ib_strip vpbd_strip
+    } else {
+        lassign {3 1} ib_strip vpbd_strip
+    }
+    set xi [strip $x 4 4 $ib_strip]
+    set xv [strip $x 4 4 $vpbd_strip]
+    rect metal1 [expr {$xi - 0.15}] [strip_top $ref_y 5] [expr {$xi + 0.15}] [expr {[gate_y $ref_y 5] + 0.08}]
+    via 2 $xi $ib_bar
+    via 2 $xv $vpbd_bar
+    if {$i == 0} {
+        set ib_first $xi
+        set vpbd_first $xv
+    }
+}
+rect metal3 [expr {$ib_first - 0.2}] [expr {$ib_bar - 0.25}] [expr {[strip $sk_x 4 32 31] + 0.2}] [expr {$ib_bar + 0.25}]
+rect metal3 [expr {$vpbd_first - 0.2}] [expr {$vpbd_bar - 0.25}] [expr {$vpbd_lane + 0.3}] [expr {$vpbd_bar + 0.25}]
+
+# IB down to the bottom edge, and up the IB lane to R_SK
+stack $ib_x $ib_bar 3 4
+stack $ib_x 0.5 2 4
+rect metal4 [expr {$ib_x - 0.3}] 0.5 [expr {$ib_x + 0.3}] $ib_bar
+rect metal2 [expr {$ib_x - 0.2}] 0 [expr {$ib_x + 0.2}] 0.7
+stack $ib_lane $ib_bar 3 4
+
+# VPBD up its lane to MPB and R_PB
+stack $vpbd_lane $vpbd_bar 3 4
+
+# MSKC and M3 in one row, SRC between them on one Metal3 plate
+set mskc_x 25.73
+set m3_x 60.25
+set m3_y [expr {$c_y + 2.5}]
+mos MSKC sg13_lv_nmos $mskc_x $c_y 10 1 32 bottom
+mos M3 sg13_lv_nmos $m3_x $m3_y 5 0.2 40 bottom
+set src_low [expr {$c_y + 1.0}]
+set src_high [expr {$c_y + 1.9}]
+tap_strips 2 $mskc_x 1 32 1 [list $src_low $src_high]
+tap_strips 2 $m3_x 0.2 40 0 [list $src_low $src_high]
+set src_right [expr {[strip $m3_x 0.2 40 40] + 0.2}]
+rect metal3 1.1 [expr {$c_y + 0.55}] $src_right [expr {$c_y + 2.35}]
+
+# SK down from MSKC on Metal4 into every pair's plate
+set sk_low [expr {$c_y - 3.7}]
+set sk_high [expr {$c_y - 2.7}]
+tap_strips 2 $mskc_x 1 32 0 [list $sk_low $sk_high]
+rect metal3 [expr {[strip $mskc_x 1 32 0] - 0.2}] [expr {$c_y - 4.0}] [expr {[strip $mskc_x 1 32 32] + 0.2}] [expr {$c_y - 2.4}]
+foreach x {8.0 15.0 22.0 29.0 36.0 43.0} {
+    rect metal4 [expr {$x - 0.3}] [expr {[lindex $pairs 0] + 0.6}] [expr {$x + 0.3}] [expr {$c_y - 2.5}]
+    foreach {a b} $pairs {
+        rect via3 [expr {$x - 0.1}] [expr {$a + 0.7}] [expr {$x + 0.1}] [expr {$a + 0.9}]
+    }
+    rect via3 [expr {$x - 0.1}] [expr {$c_y - 2.8}] [expr {$x + 0.1}] [expr {$c_y - 2.6}]
+}
+
+# R_eq at the left edge, where SRC turns down to its pin, from the plate to the top tap row
+set req_x 1.5
+set req_y 65.9
+set req_end 2.03
 device REQ rhigh $req_x $req_y w 1 l 3.5 bar 0 guard 0
-rect metal2 [expr {$req_x - 0.1}] 12.9 [expr {$req_x + 0.1}] [expr {$req_y - 1.9}]
-via 2 $req_x [expr {$req_y + 1.99}]
-rect metal3 [expr {$req_x - 0.2}] [expr {$req_y + 1.8}] [expr {$req_x + 0.2}] 19.8
+pad2 $req_x [expr {$req_y - $req_end}] 0.6 0.4
+rect metal1 [expr {$req_x - 0.3}] [lindex $taps end] [expr {$req_x + 0.3}] [expr {$req_y - $req_end}]
+via 2 $req_x [expr {$req_y + $req_end}]
+rect metal3 [expr {$req_x - 0.2}] [expr {$req_y + $req_end}] [expr {$req_x + 0.2}] [expr {$c_y + 1.0}]
 
-# M4 over M3, X between them on one Metal3 plate
-set m4_y 28.3
-mos M4 sg13_lv_nmos $m3_x $m4_y 5 0.13 40 top
-tap_strips 2 $m3_x 0.2 40 1 {22.9 23.8}
-tap_strips 2 $m3_x 0.13 40 0 {26.2 27.0}
-rect metal3 [expr {[strip $m3_x 0.2 40 0] - 0.2}] 22.4 $src_right 27.3
+# SRC up to TopMetal1 and down the left edge to the pin
+set src_top_y [expr {$c_y + 1.45}]
+stack $req_x $src_top_y 3 5
+top_via $req_x $src_top_y
+rect metal6 0 19.15 2.0 [expr {$src_top_y + 1.0}]
 
-# N2: M4 drains, R_L2 beside them
-tap_strips 2 $m3_x 0.13 40 1 {29.2 30.0}
-rect metal3 [expr {[strip $m3_x 0.13 40 1] - 0.2}] 28.9 [expr {[strip $m3_x 0.13 40 39] + 0.2}] 30.3
-set rl2_x 61.29
-set n2_y 29.6
-device RL2 rppd $rl2_x $n2_y rotate w 2 l 10.1 bar 0 guard 0
-via 2 [expr {$rl2_x - 5.29}] $n2_y
-rect metal3 53.0 [expr {$n2_y - 0.2}] 76.94 [expr {$n2_y + 0.2}]
-rect metal1 [expr {$rl2_x + 4.85}] [expr {$n2_y - 0.15}] [expr {$rl2_x + 5.75}] $vdd_y
+# N2: M3 drains on a plate, up on Metal3 to the PMOS drains
+set n2_low [expr {$c_y + 3.4}]
+set n2_high [expr {$c_y + 4.3}]
+tap_strips 2 $m3_x 0.2 40 1 [list $n2_low $n2_high]
+set n2_plate_left [expr {[strip $m3_x 0.2 40 1] - 0.2}]
+rect metal3 $n2_plate_left [expr {$c_y + 3.0}] 75.1 [expr {$c_y + 4.65}]
+set n2_bus 78.5
+foreach x {52.0 60.0 68.0} {
+    rect metal3 [expr {$x - 0.3}] [expr {$c_y + 4.0}] [expr {$x + 0.3}] [expr {$n2_bus + 0.25}]
+}
 
-# M4 gate to VDDA
-rect metal1 [strip $m3_x 0.13 40 0] [expr {[gate_y $m4_y 5] - 0.08}] [strip $m3_x 0.13 40 40] $vdd_y
+# R_L2 from the N2 plate to VDDA
+set rl2_x 80.2
+set rl2_y 72.1
+device RL2 rppd $rl2_x $rl2_y rotate w 2 l 10.1 bar 0 guard 0
+via 2 [expr {$rl2_x - 5.33}] $rl2_y
+rect metal1 [expr {$rl2_x + 5.1}] [expr {$rl2_y - 0.15}] [expr {$rl2_x + 5.6}] $vdd_y
 
-# N1: M3 gate down to R_f, which runs under M3 and back up to N2
-set rf_x 58.5
-set rf_y 15.8
+# N1: M3 gate bar out to R_f, whose far end climbs to the N2 bus
+set rf_x 92.28
+set rf_y 68.6
+set rf_end 18.28
 device RF rhigh $rf_x $rf_y rotate w 0.5 l 36 bar 0 guard 0
-set n1_x [expr {$rf_x - 18.24}]
-set n2_x [expr {$rf_x + 18.24}]
+set n1_x [expr {$rf_x - $rf_end}]
+set rf_n2 [expr {$rf_x + $rf_end}]
 pad2 $n1_x $rf_y 0.45 0.4
-pad2 $n2_x $rf_y 0.45 0.4
-rect metal1 [expr {$n1_x - 0.15}] [expr {$rf_y - 0.2}] [expr {$n1_x + 0.15}] [expr {[gate_y_bottom $m3_y 5] + 0.08}]
-via 2 $n2_x $rf_y
-rect metal3 [expr {$n2_x - 0.2}] $rf_y [expr {$n2_x + 0.2}] $n2_y
+pad2 $rf_n2 $rf_y 0.45 0.4
+set n1_bar [gate_y_bottom $m3_y 5]
+rect metal1 [strip $m3_x 0.2 40 40] [expr {$n1_bar - 0.08}] [expr {$n1_x + 0.2}] [expr {$n1_bar + 0.08}]
+rect metal1 [expr {$n1_x - 0.2}] [expr {$n1_bar - 0.08}] [expr {$n1_x + 0.2}] [expr {$rf_y + 0.23}]
+via 2 $rf_n2 $rf_y
+rect metal3 [expr {$rf_n2 - 0.2}] $rf_y [expr {$rf_n2 + 0.2}] [expr {$n2_bus + 0.25}]
 
-# VCS: MSKC gate, MCD diode and MPC drain on Metal4
-set vcs_y [gate_y_bottom $c_y 10]
-rect metal1 [strip $mskc_x 0.5 32 32] [expr {$vcs_y - 0.08}] 31.2 [expr {$vcs_y + 0.08}]
-stack 31.0 $vcs_y 1 4
-rect metal4 31.0 [expr {$vcs_y - 0.2}] $mcd_x [expr {$vcs_y + 0.2}]
-set mcd_gate [gate_y $row_a $mcd_w]
-set mcd_drain [strip $mcd_x $mcd_l 1 0]
-stack $mcd_x 5.8 1 4
-rect metal1 [expr {$mcd_x - 0.2}] [expr {$mcd_gate - 0.08}] [expr {$mcd_x + 0.2}] 5.8
-rect metal4 [expr {$mcd_x - 0.2}] 5.8 [expr {$mcd_x + 0.2}] $vcs_y
-rect metal1 [expr {$mcd_drain - 0.15}] [strip_top $row_a $mcd_w] [expr {$mcd_drain + 0.15}] [expr {$mcd_gate + 0.08}]
+# VCS: MSKC gate bar over to the MCD diode, then on Metal4 to MPC's drains
+set mcd_x 52.5
+set mcd_y 65.5
+set mcd_w 2.4
+mos MCD sg13_lv_nmos $mcd_x $mcd_y $mcd_w 1 1 top
+set vcs_bar [gate_y_bottom $c_y 10]
+set mcd_drain [strip $mcd_x 1 1 0]
+set mcd_gate [gate_y $mcd_y $mcd_w]
+rect metal1 [strip $mskc_x 1 32 32] [expr {$vcs_bar - 0.08}] [expr {$mcd_drain + 0.15}] [expr {$vcs_bar + 0.08}]
+rect metal1 [expr {$mcd_drain - 0.15}] [expr {$vcs_bar - 0.08}] [expr {$mcd_drain + 0.15}] [expr {[strip_bottom $mcd_y $mcd_w] + 0.1}]
+rect metal1 [expr {$mcd_drain - 0.15}] [strip_top $mcd_y $mcd_w] [expr {$mcd_drain + 0.15}] [expr {$mcd_gate + 0.08}]
+strips_to_rail $mcd_x 1 1 1 [lindex $taps end] [expr {[strip_bottom $mcd_y $mcd_w] + 0.1}]
+set vcs_y 64.5
+stack 50.5 $vcs_y 1 4
+rect metal1 50.3 [expr {$vcs_bar - 0.08}] 50.7 $vcs_y
+set vcs_x 125.25
+rect metal4 50.3 [expr {$vcs_y - 0.2}] [expr {$vcs_x + 0.2}] [expr {$vcs_y + 0.2}]
 
-# reference sources to VSSA
-drop_strips $mnb_x 2 2 0 0.5 [strip_bottom $row_a 5]
-drop_strips $mn2_x 2 2 0 0.5 [strip_bottom $row_a 5]
-drop_strips $mcd_x $mcd_l 1 1 0.5 [strip_bottom $row_a $mcd_w]
-
-# IB: MNB diode and both gates, out to the bottom edge, and across to R_SK and MSWK
-set ib_gate [gate_y $row_a 5]
-rect metal1 [strip $mnb_x 2 2 0] [expr {$ib_gate - 0.08}] [strip $mn2_x 2 2 2] [expr {$ib_gate + 0.08}]
-rect metal1 [expr {$mnb_x - 0.15}] [strip_top $row_a 5] [expr {$mnb_x + 0.15}] [expr {$ib_gate + 0.08}]
-rect metal2 [expr {$mnb_x - 0.1}] 0 [expr {$mnb_x + 0.1}] 8.2
-via 2 $mnb_x 8.0
-
-# R_SK from VNS to IB, and MSWK across it
-set rsk_x 98.0
-set rsk_y 15.0
-device RSK rhigh $rsk_x $rsk_y rotate w 0.5 l 33.7 bar 0 guard 0
-set vns_x [expr {$rsk_x - 17.09}]
-set rsk_ib [expr {$rsk_x + 17.09}]
-pad2 $vns_x $rsk_y 0.45 0.4
-pad2 $rsk_ib $rsk_y 0.45 0.4
-via 2 $rsk_ib $rsk_y
-rect metal3 [expr {$mnb_x - 0.2}] 7.8 [expr {$rsk_ib + 0.2}] 8.2
-rect metal3 [expr {$rsk_ib - 0.2}] 7.8 [expr {$rsk_ib + 0.2}] $rsk_y
-rect metal1 $sk_right [expr {$row_a + 2.545}] 79.15 [expr {$row_b - 2.545}]
-rect metal1 78.85 [expr {$row_a + 2.545}] 79.15 $rsk_y
-rect metal1 78.85 [expr {$rsk_y - 0.145}] $vns_x [expr {$rsk_y + 0.145}]
-
-set mswk_x 81.0
-set mswk_y 11.2
-mos MSWK sg13_lv_nmos $mswk_x $mswk_y 2 0.13 1 top
-rect metal1 78.85 10.9 [expr {$mswk_x - 0.105}] 11.2
-rect metal2 [expr {$mswk_x + 0.155}] 7.8 [expr {$mswk_x + 0.355}] [expr {$mswk_y + 0.8}]
-rect metal2 [expr {$mswk_x + 0.155}] 7.8 [expr {$mnb_x + 0.1}] 8.2
-
-# Level trim: R_T, MPT and MPBL feed X from the PMOS row
+# PMOS row: MPT, MPBL, MPC, MSW and MPB with their gates on one line
 set w5_y [expr {$gate_line - 2.625}]
 set w4_y [expr {$gate_line - 2.125}]
 set w2_y [expr {$gate_line - 1.125}]
 set w1_y [expr {$gate_line - 0.625}]
-set mpt_x 23.21
-set mpbl_x 52.19
-set mpc_x 65.22
-set msw_x 68.0
-set mpb_x 70.6
-mos MPT sg13_lv_pmos $mpt_x $w5_y 5 1 24 top
+set mpt_x 39.77
+set mpbl_x 98.42
+set mpc_x 126.63
+set msw_x 131.5
+set mpb_x 136.21
+mos MPT sg13_lv_pmos $mpt_x $w5_y 5 1 48 top
 rect metal1 10.0 [expr {$gate_line - 0.08}] 30.0 [expr {$gate_line + 0.08}]
-mos MPBL sg13_lv_pmos $mpbl_x $w4_y 4 1 16 top
-mos MPC sg13_lv_pmos $mpc_x $w4_y 4 1 1 top
+mos MPBL sg13_lv_pmos $mpbl_x $w4_y 4 1 35 top
+mos MPC sg13_lv_pmos $mpc_x $w4_y 4 1 4 top
 mos MSW sg13_lv_pmos $msw_x $w2_y 2 0.13 1 top
-mos MPB sg13_lv_pmos $mpb_x $w4_y 4 1 1 top
+mos MPB sg13_lv_pmos $mpb_x $w4_y 4 1 4 top
+
+# N2 bus over the MPT and MPBL drains
+# N2 stays on narrow Metal3, because with R_L2 it sets a pole of the channel.
+tap_strips 2 $mpt_x 1 48 1 $n2_bus
+tap_strips 2 $mpbl_x 1 35 1 $n2_bus
+rect metal3 [expr {[strip $mpt_x 1 48 1] - 0.2}] [expr {$n2_bus - 0.25}] [expr {[strip $mpbl_x 1 35 35] + 0.2}] [expr {$n2_bus + 0.25}]
 
 # TS: MPT sources to R_T
+set ts_y 80.9
 set rt_x 2.5
-set rt_y 36.44
+set rt_y 79.5
 device RT rppd $rt_x $rt_y w 4 l 7.4 bar 0 guard 0
-tap_strips 2 $mpt_x 1 24 0 35.0
-rect metal3 [expr {$rt_x - 0.2}] 34.6 [expr {[strip $mpt_x 1 24 24] + 0.2}] 35.4
-rect metal3 [expr {$rt_x - 0.2}] 34.6 [expr {$rt_x + 0.2}] [expr {$rt_y + 4.14}]
-via 2 $rt_x [expr {$rt_y + 3.94}]
-rect metal1 [expr {$rt_x - 0.98}] [expr {$vdd_y - 0.15}] 5.5 [expr {$vdd_y + 0.15}]
-
-# X: MPT and MPBL drains, down to the plate between M3 and M4 on Metal4
-tap_strips 2 $mpt_x 1 24 1 38.0
-tap_strips 2 $mpbl_x 1 16 1 38.0
-rect metal3 [expr {[strip $mpt_x 1 24 1] - 0.2}] 37.6 [expr {[strip $mpbl_x 1 16 15] + 0.2}] 38.4
-foreach x {36.0 44.0 50.0} {
-    rect metal4 [expr {$x - 0.3}] 24.5 [expr {$x + 0.3}] 38.3
-    rect via3 [expr {$x - 0.1}] 24.7 [expr {$x + 0.1}] 24.9
-    rect via3 [expr {$x - 0.1}] 37.9 [expr {$x + 0.1}] 38.1
-}
+tap_strips 2 $mpt_x 1 48 0 $ts_y
+rect metal3 [expr {$rt_x - 0.2}] [expr {$ts_y - 0.2}] [expr {[strip $mpt_x 1 48 48] + 0.2}] [expr {$ts_y + 0.2}]
+via 2 $rt_x [expr {$rt_y + 3.98}]
+rect metal3 [expr {$rt_x - 0.2}] [expr {$ts_y - 0.2}] [expr {$rt_x + 0.2}] [expr {$rt_y + 3.98}]
 
 # PMOS sources to VDDA
-set source_bottom $vdd_y
-drop_strips $mpbl_x 1 16 0 $source_bottom [strip_bottom $w4_y 4]
-foreach x [list [expr {$mpc_x + 0.69}] [expr {$mpb_x + 0.69}]] {
-    rect metal1 [expr {$x - 0.15}] $source_bottom [expr {$x + 0.15}] [expr {[strip_bottom $w4_y 4] + 0.1}]
+strips_to_rail $mpbl_x 1 35 0 $vdd_y [expr {[strip_bottom $w4_y 4] + 0.1}]
+strips_to_rail $mpc_x 1 4 0 $vdd_y [expr {[strip_bottom $w4_y 4] + 0.1}]
+strips_to_rail $mpb_x 1 4 1 $vdd_y [expr {[strip_bottom $w4_y 4] + 0.1}]
+
+# VCS on MPC's drains
+set vcs_join 79.3
+tap_strips 2 $mpc_x 1 4 1 $vcs_join
+rect metal3 [expr {[strip $mpc_x 1 4 1] - 0.2}] [expr {$vcs_join - 0.2}] [expr {[strip $mpc_x 1 4 3] + 0.2}] [expr {$vcs_join + 0.2}]
+rect metal4 [expr {$vcs_x - 0.2}] [expr {$vcs_y - 0.2}] [expr {$vcs_x + 0.2}] [expr {$vcs_join + 0.2}]
+rect via3 [expr {$vcs_x - 0.1}] [expr {$vcs_join - 0.1}] [expr {$vcs_x + 0.1}] [expr {$vcs_join + 0.1}]
+
+# VPB gate line from MPBL to MPC, over to C_PB on Metal2, and to MSW's drain and R_PB
+set vpb_x 130.2
+rect metal1 [strip $mpbl_x 1 35 0] [expr {$gate_line - 0.08}] [expr {$vpb_x + 0.2}] [expr {$gate_line + 0.3}]
+set vpb_cap_y [expr {$gate_line + 0.9}]
+rect metal1 74.3 [expr {$gate_line - 0.08}] 74.9 [expr {$vpb_cap_y + 0.2}]
+rect via1 74.5 [expr {$vpb_cap_y - 0.1}] 74.7 [expr {$vpb_cap_y + 0.1}]
+rect metal2 58.6 [expr {$vpb_cap_y - 0.2}] 74.9 [expr {$vpb_cap_y + 0.2}]
+stack 59.0 $vpb_cap_y 2 5
+rect metal5 58.0 [expr {$vpb_cap_y - 0.5}] 60.0 [expr {$cap_y + 0.5}]
+set msw_drain [expr {$msw_x - 0.255}]
+set msw_join [expr {$w2_y - 0.5}]
+rect metal1 [expr {$vpb_x - 0.2}] [expr {$msw_join - 0.2}] [expr {$vpb_x + 0.2}] [expr {$gate_line + 0.3}]
+stack $vpb_x $msw_join 1 3
+via 2 $msw_drain $msw_join
+rect metal3 $vpb_x [expr {$msw_join - 0.2}] $msw_drain [expr {$msw_join + 0.2}]
+
+# VPBD: MPB diode, MSW source, and the lane down to the references
+set mpb_gate [gate_y $w4_y 4]
+for {set k 0} {$k <= 4} {incr k 2} {
+    set x [strip $mpb_x 1 4 $k]
+    rect metal1 [expr {$x - 0.15}] [strip_top $w4_y 4] [expr {$x + 0.15}] [expr {$mpb_gate + 0.08}]
 }
+set msw_source [expr {$msw_x + 0.255}]
+set mpb_drain [strip $mpb_x 1 4 0]
+set vpbd_join [expr {[strip_bottom $w2_y 2] + 0.05}]
+rect metal1 [expr {$msw_source - 0.15}] [expr {$vpbd_join - 0.15}] [expr {$mpb_drain + 0.15}] [expr {$vpbd_join + 0.15}]
+set vpbd_tap [expr {$w4_y - 1.0}]
+via 2 $vpbd_lane $vpbd_tap
+rect via3 [expr {$vpbd_lane - 0.1}] [expr {$vpbd_tap - 0.1}] [expr {$vpbd_lane + 0.1}] [expr {$vpbd_tap + 0.1}]
 
-# VPB gate line from MPBL to MPC, up to C_PB and R_PB, and MSW's drain
-rect metal1 [strip $mpbl_x 1 16 0] [expr {$gate_line - 0.08}] 66.7 [expr {$gate_line + 0.3}]
-rect metal1 66.3 37.4 66.7 42.2
-stack 66.5 37.6 1 3
-via 2 [expr {$msw_x - 0.255}] 37.6
-rect metal3 66.5 37.4 [expr {$msw_x - 0.255}] 37.8
-set vpb_x 45.0
-rect metal1 [expr {$vpb_x - 0.2}] [expr {$gate_line + 0.2}] [expr {$vpb_x + 0.2}] 40.2
-stack $vpb_x 40.0 1 5
-rect metal5 [expr {$vpb_x - 1.0}] 39.0 [expr {$vpb_x + 1.0}] [expr {$cap_y + 0.5}]
+# R_PB and R_SK stand beside C_SK, R_PB from VPB up to VPBD and R_SK from IB up to VNS
+set rv_y 104.3
+set rv_end 17.13
+set rpb_x 131.5
+set rsk_x $ib_lane
+device RPB rhigh $rpb_x $rv_y w 0.5 l 33.7 bar 0 guard 0
+device RSK rhigh $rsk_x $rv_y w 0.5 l 33.7 bar 0 guard 0
+set rv_low [expr {$rv_y - $rv_end}]
+set rv_high [expr {$rv_y + $rv_end}]
+pad2 $rpb_x $rv_low
+pad2 $rsk_x $rv_low
+rect metal1 [expr {$vpb_x - 0.2}] [expr {$gate_line + 0.3}] [expr {$vpb_x + 0.2}] [expr {$rv_low + 0.15}]
+rect metal1 [expr {$vpb_x - 0.2}] [expr {$rv_low - 0.15}] $rpb_x [expr {$rv_low + 0.15}]
+via 2 $rpb_x $rv_high
+rect metal3 $rpb_x [expr {$rv_high - 0.2}] [expr {$vpbd_lane + 0.2}] [expr {$rv_high + 0.2}]
+rect via3 [expr {$vpbd_lane - 0.1}] [expr {$rv_high - 0.1}] [expr {$vpbd_lane + 0.1}] [expr {$rv_high + 0.1}]
+rect metal4 [expr {$vpbd_lane - 0.3}] $vpbd_bar [expr {$vpbd_lane + 0.3}] [expr {$rv_high + 0.2}]
+stack $rsk_x $rv_low 2 4
+rect metal4 [expr {$ib_lane - 0.3}] $ib_bar [expr {$ib_lane + 0.3}] $rv_low
+stack $rsk_x $rv_high 2 5
+top_via $rsk_x $rv_high
 
-# VPBD: MPB diode and MSW source, R_PB, and down to MN2 on Metal4
-set mpb_drain [expr {$mpb_x - 0.69}]
-rect metal1 [expr {$mpb_drain - 0.15}] [strip_top $w4_y 4] [expr {$mpb_x - 0.48}] [expr {$gate_line + 0.08}]
-rect metal1 [expr {$msw_x + 0.105}] 37.4 [expr {$mpb_drain + 0.15}] 37.7
-set rpb_x 83.59
-set rpb_y 42.0
-device RPB rhigh $rpb_x $rpb_y rotate w 0.5 l 33.7 bar 0 guard 0
-set vpbd_x [expr {$rpb_x + 17.09}]
-pad2 [expr {$rpb_x - 17.09}] $rpb_y 0.45 0.4
-stack $vpbd_x $rpb_y 2 4
-via 2 $mpb_drain 36.2
-rect metal3 $mpb_drain 36.0 $vpbd_x 36.4
-stack $vpbd_x 36.2 3 4
-rect metal4 [expr {$vpbd_x - 0.2}] 4.0 [expr {$vpbd_x + 0.2}] $rpb_y
-stack $vpbd_x 4.0 3 4
-via 2 $mn2_x 4.0
-rect metal3 $mn2_x 3.8 $vpbd_x 4.2
+# VNS on TopMetal1 from its lane up beside R_SK, into C_SK's top plates
+set vns_top [expr {$gate_line + 1.0}]
+stack $vns_lane $vns_top 4 5
+top_via $vns_lane $vns_top
+rect metal6 [expr {$vns_lane - 1.0}] [expr {$vns_top - 1.0}] [expr {$vns_lane + 1.0}] [expr {$rv_high + 1.0}]
+rect metal6 [expr {$rsk_x - 1.0}] [expr {$rv_high - 1.0}] [expr {$vns_lane + 1.0}] [expr {$rv_high + 1.0}]
 
-# VCS up to MPC's drain
-set vcs_x [expr {$mpc_x - 0.69}]
-via 2 $vcs_x 36.0
-stack $vcs_x 36.0 3 4
-rect metal4 [expr {$vcs_x - 0.2}] $vcs_y [expr {$vcs_x + 0.2}] 36.0
+# MSWK across R_SK, between the IB and VNS lanes
+set mswk_x 137.5
+set mswk_y 68.0
+mos MSWK sg13_lv_nmos $mswk_x $mswk_y 2 0.13 1 top
+set mswk_tap [expr {$mswk_y - 0.1}]
+stack $ib_lane $mswk_tap 1 4
+stack $vns_lane $mswk_tap 1 4
+rect metal1 $ib_lane [expr {$mswk_tap - 0.2}] [expr {$mswk_x - 0.105}] [expr {$mswk_tap + 0.2}]
+rect metal1 [expr {$mswk_x + 0.105}] [expr {$mswk_tap - 0.2}] $vns_lane [expr {$mswk_tap + 0.2}]
 
-# Reset inverters: RST_N, RSTH and RSTL on vertical Metal2
-set mi1_x 97.5
-set mi2_x 99.655
-set mi_y 2.5
+# Reset inverters: RST_N, RSTH and RSTL on vertical Metal2 from the band to the PMOS row
+set mi1_x 141.0
+set mi2_x 143.155
+set mi_y 65.0
+set source_bottom $vdd_y
 mos MI1N sg13_lv_nmos $mi1_x $mi_y 0.5 0.13 1 top
 mos MI2N sg13_lv_nmos $mi2_x $mi_y 0.5 0.13 1 top
 mos MI1P sg13_lv_pmos $mi1_x $w1_y 1 0.13 1 top
 mos MI2P sg13_lv_pmos $mi2_x $w1_y 1 0.13 1 top
 foreach x [list [expr {$mi1_x + 0.255}] [expr {$mi2_x + 0.255}]] {
     rect metal2 [expr {$x - 0.1}] [expr {[strip_bottom $mi_y 0.5] - 0.4}] [expr {$x + 0.1}] [expr {[strip_top $mi_y 0.5] + 0.04}]
-    rect metal1 [expr {$x - 0.15}] 0.5 [expr {$x + 0.15}] [expr {[strip_bottom $mi_y 0.5] + 0.1}]
+    rect metal1 [expr {$x - 0.15}] [lindex $taps end] [expr {$x + 0.15}] [expr {[strip_bottom $mi_y 0.5] + 0.1}]
     rect metal1 [expr {$x - 0.15}] $source_bottom [expr {$x + 0.15}] [expr {[strip_bottom $w1_y 1] + 0.1}]
 }
-set rst_x 98.45
+set rst_x 141.95
 set rsth_x [expr {$mi1_x - 0.255}]
 set rstl_x [expr {$mi2_x - 0.255}]
 set mi_gate [gate_y $mi_y 0.5]
-rect metal2 [expr {$rst_x - 0.1}] 0 [expr {$rst_x + 0.1}] [expr {$gate_line + 0.3}]
+set rst_y 63.6
+rect metal2 [expr {$rst_x - 0.1}] [expr {$rst_y - 0.2}] [expr {$rst_x + 0.1}] [expr {$gate_line + 0.3}]
 foreach y [list $mi_gate $gate_line] {
     rect metal1 [expr {$mi1_x - 0.13}] [expr {$y - 0.08}] [expr {$rst_x + 0.2}] [expr {$y + 0.2}]
     rect via1 [expr {$rst_x - 0.1}] [expr {$y - 0.04}] [expr {$rst_x + 0.1}] [expr {$y + 0.16}]
 }
 rect metal2 [expr {$rsth_x - 0.1}] [expr {$mi_y - 0.25}] [expr {$rsth_x + 0.1}] [expr {$gate_line + 0.85}]
-rect metal2 [expr {$rstl_x - 0.1}] [expr {$mi_y - 0.25}] [expr {$rstl_x + 0.1}] 41.0
+rect metal2 [expr {$rstl_x - 0.1}] [expr {$mi_y - 0.25}] [expr {$rstl_x + 0.1}] [expr {$gate_line + 1.7}]
 foreach {low high} [list [expr {$mi_gate + 0.45}] [expr {$mi_gate + 0.75}] [expr {$gate_line + 0.5}] [expr {$gate_line + 0.8}]] {
     rect metal1 [expr {$rsth_x - 0.2}] $low [expr {$mi2_x + 0.13}] $high
     rect via1 [expr {$rsth_x - 0.1}] [expr {$low + 0.05}] [expr {$rsth_x + 0.1}] [expr {$high - 0.05}]
@@ -367,33 +454,29 @@ foreach {low high} [list [expr {$mi_gate + 0.45}] [expr {$mi_gate + 0.75}] [expr
 rect metal1 [expr {$mi2_x - 0.13}] [expr {$mi_gate - 0.08}] [expr {$mi2_x + 0.13}] [expr {$mi_gate + 0.75}]
 rect metal1 [expr {$mi2_x - 0.13}] [expr {$gate_line - 0.08}] [expr {$mi2_x + 0.13}] [expr {$gate_line + 0.8}]
 
+# RST_N up its own lane from the bottom edge and across the band on Metal3
+stack $rst_in_x 0.5 2 4
+rect metal2 [expr {$rst_in_x - 0.2}] 0 [expr {$rst_in_x + 0.2}] 0.7
+rect metal4 [expr {$rst_in_x - 0.3}] 0.5 [expr {$rst_in_x + 0.3}] $rst_y
+stack $rst_in_x $rst_y 3 4
+rect metal3 $rst_in_x [expr {$rst_y - 0.2}] $rst_x [expr {$rst_y + 0.2}]
+via 2 $rst_x $rst_y
+
 # RSTH to MSWK, RSTL to MSW
 set mswk_gate [gate_y $mswk_y 2]
-rect metal1 [expr {$mswk_x - 0.2}] [expr {$mswk_gate - 0.08}] [expr {$mswk_x + 0.2}] 12.85
-rect via1 [expr {$mswk_x - 0.1}] 12.55 [expr {$mswk_x + 0.1}] 12.75
-rect metal2 [expr {$mswk_x - 0.2}] 12.5 $rsth_x 12.8
-rect metal1 [expr {$msw_x - 0.15}] [expr {$gate_line - 0.08}] [expr {$msw_x + 0.15}] 41.0
-stack $msw_x 40.8 1 3
-via 2 $rstl_x 40.8
-rect metal3 $msw_x 40.6 $rstl_x 41.0
+rect metal1 [expr {$mswk_x - 0.2}] [expr {$mswk_gate - 0.08}] [expr {$mswk_x + 0.2}] [expr {$mswk_gate + 0.65}]
+rect via1 [expr {$mswk_x - 0.1}] [expr {$mswk_gate + 0.35}] [expr {$mswk_x + 0.1}] [expr {$mswk_gate + 0.55}]
+rect metal2 [expr {$mswk_x - 0.2}] [expr {$mswk_gate + 0.3}] $rsth_x [expr {$mswk_gate + 0.6}]
+rect metal1 [expr {$msw_x - 0.15}] [expr {$gate_line - 0.08}] [expr {$msw_x + 0.15}] [expr {$gate_line + 1.7}]
+stack $msw_x [expr {$gate_line + 1.5}] 1 3
+via 2 $rstl_x [expr {$gate_line + 1.5}]
+rect metal3 $msw_x [expr {$gate_line + 1.3}] $rstl_x [expr {$gate_line + 1.7}]
 
-# rails, taps and the well
-# M4 lies more than 20 um from the bottom rail's taps (LU.b), so a second row of taps runs
-# beside it above MSKC.
+# VDDA rail, its taps and the well
+rect nwell 5.5 $well_bottom $right $well_top
+rect metal1 0.5 [expr {$vdd_y - 0.5}] $right [expr {$vdd_y + 0.5}]
+rect nsc 6.1 [expr {$vdd_y - 0.2}] [expr {$right - 0.6}] [expr {$vdd_y + 0.2}]
 rect metal1 0 0 $right 1.0
-rect psc 0.6 0.3 [expr {$right - 0.6}] 0.7
-rect metal1 0.3 25.8 31.0 26.6
-rect psc 1.0 26.0 30.6 26.4
-rect nwell 5.5 $well_bottom $well_right $well_top
-rect metal1 5.0 [expr {$vdd_y - 0.5}] $well_right [expr {$vdd_y + 0.5}]
-rect nsc 6.1 [expr {$vdd_y - 0.2}] [expr {$well_right - 0.6}] [expr {$vdd_y + 0.2}]
-
-# SRC on TopMetal1 out to the left edge, for the bank's strap
-foreach x {8.0 18.0 28.0} {
-    stack $x 20.65 3 5
-    top_via $x 20.65
-}
-rect metal6 0 19.15 29.0 22.15
 
 # C_PB: top plates to VDDA, bottom plates to VPB
 mim_array CPB 0 $cap_y 28.85 2 2
@@ -401,13 +484,13 @@ stack 20.0 $vdd_y 1 5
 top_via 20.0 $vdd_y
 rect metal6 19.0 [expr {$vdd_y - 1.0}] 21.0 [expr {$cap_y + 1.5}]
 
-# C_SK: top plates to VNS, bottom plates to VSSA
+# C_SK: top plates to VNS, bottom plates to VSSA from the top tap row
 mim_array CSK 62.0 $cap_y 21.07 3 3
-stack 79.0 $rsk_y 1 5
-top_via 79.0 $rsk_y
-rect metal6 78.0 [expr {$rsk_y - 1.0}] 80.0 [expr {$cap_y + 1.5}]
-stack [expr {$right - 1.5}] 0.5 1 5
-rect metal5 [expr {$right - 2.0}] 0 [expr {$right - 1.0}] [expr {$cap_y + 0.5}]
+set csk_row [expr {$cap_y + 21.07 / 2.0 + 0.6}]
+rect metal6 120.0 [expr {$csk_row - 1.5}] [expr {$vns_lane + 1.0}] [expr {$csk_row + 1.5}]
+set vss_x 120.0
+stack $vss_x [lindex $taps end] 1 5
+rect metal5 [expr {$vss_x - 0.5}] [lindex $taps end] [expr {$vss_x + 0.5}] [expr {$cap_y + 0.5}]
 
 # Magic's GDS leaves EXTBlock (111/0) off rppd and rhigh, and nSD (7/0) off rhigh. We write
 # those layers as a small GDS of our own and place it read-only, so Magic copies it as it is.
@@ -444,8 +527,8 @@ proc write_marks {file cell shapes} {
 # each mark is the resistor's pSD: its poly grown by 0.18 um
 set marks {}
 foreach {x y w l rotated rhigh} [list $req_x $req_y 1 3.5 0 1 $rf_x $rf_y 0.5 36 1 1 \
-        $rsk_x $rsk_y 0.5 33.7 1 1 $rpb_x $rpb_y 0.5 33.7 1 1 \
-        $rl2_x $n2_y 2 10.1 1 0 $rt_x $rt_y 4 7.4 0 0] {
+        $rsk_x $rv_y 0.5 33.7 0 1 $rpb_x $rv_y 0.5 33.7 0 1 \
+        $rl2_x $rl2_y 2 10.1 1 0 $rt_x $rt_y 4 7.4 0 0] {
     set across [expr {$w / 2.0 + 0.18}]
     set along [expr {$l / 2.0 + 0.61}]
     if {$rotated} { lassign [list $along $across] across along }
@@ -462,9 +545,9 @@ getcell eq_marks child 0 0 parent 0 0
 
 # ports, labelled on metal in the schematic's order
 set order {N1 N2 SRC IB VDDA VSSA RST_N VTRIM}
-foreach {port layer x y} [list N1 metal1 $n1_x 17.5 N2 metal3 70.0 $n2_y SRC metal6 0.5 20.65 \
-                              IB metal2 $mnb_x 0.3 VDDA metal1 6.0 $vdd_y VSSA metal1 0.3 0.5 \
-                              RST_N metal2 $rst_x 0.3 VTRIM metal1 20.0 $gate_line] {
+foreach {port layer x y} [list N1 metal1 [expr {$n1_x - 1.0}] $n1_bar N2 metal3 74.0 $rl2_y SRC metal6 0.5 20.65 \
+                              IB metal2 $ib_x 0.3 VDDA metal1 6.0 $vdd_y VSSA metal1 0.3 0.5 \
+                              RST_N metal2 $rst_in_x 0.3 VTRIM metal1 20.0 $gate_line] {
     box values ${x}um ${y}um ${x}um ${y}um
     label $port c $layer
 }
