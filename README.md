@@ -141,12 +141,13 @@ were run again into subfolders of the same run folder, which the tables read fir
 The input stage, the equalizer and the C_eq bank are drawn, each by one Magic script in layout/
 that places the kit's device generators. `make layout` writes their GDS into build/ and `make
 pictures` draws them. Areas are the bounding boxes of the GDS that `bash .ci/run` built on a
-clean clone of commit 5a00bd1 (doc/datasheet.rst, Layout).
+clean clone of commit 5a00bd1 (doc/datasheet.rst, Layout), except the equalizer's, which is from
+`make layout` at commit 625b8b2.
 
 | Block | Area | Picture |
 |---|---|---|
 | lna | 16,405 um2 | ![lna](doc/layout_lna.png) |
-| eq | 14,700 um2 | ![eq](doc/layout_eq.png) |
+| eq | 21,893 um2 | ![eq](doc/layout_eq.png) |
 | ceq_bank | 21,673 um2 | ![ceq_bank](doc/layout_ceq_bank.png) |
 
 ## Using it
