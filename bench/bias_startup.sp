@@ -6,21 +6,23 @@ Vss VSSA 0 0
 
 Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL bias
 
-* receiving diodes, the one on IBLNA through a current probe
+* receiving diodes, IBLNA (constant-gm core) and IBEQ (V_GS / R loop) through current probes
 Vprobe IBLNA LNADIODE 0
 XDLNA LNADIODE LNADIODE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XDEQ IBEQ IBEQ VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
+Vprobeq IBEQ EQDIODE 0
+XDEQ EQDIODE EQDIODE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDBUF IBBUF IBBUF VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDSTEP IBSTEP IBSTEP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDPRE IBPRE IBPRE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDLVL IBLVL IBLVL VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 .control
-save time i(Vprobe) i(Vdd)
+save time i(Vprobe) i(Vprobeq) i(Vdd)
 tran 2n 10u uic
 
 * settled value over the last microsecond
 meas tran ifinal avg i(Vprobe) from=9u to=10u
+meas tran iqfinal avg i(Vprobeq) from=9u to=10u
 meas tran iddfinal avg i(Vdd) from=9u to=10u
 
 * A reference stuck near zero current must print no figure.
@@ -35,6 +37,16 @@ if ifinal > 5e-6
   echo "idd_ua = $&idd"
 else
   echo "reference did not start: IBLNA = $&ifinal A"
+end
+if iqfinal > 5e-6
+  let deviation = abs(i(Vprobeq) / iqfinal - 1)
+  let outside = time * (deviation gt 0.05)
+  let startup = vecmax(outside) * 1e6
+  echo "vgs_startup_us = $&startup"
+  let iout = iqfinal * 1e6
+  echo "vgs_iout_ua = $&iout"
+else
+  echo "V_GS / R loop did not start: IBEQ = $&iqfinal A"
 end
 .endc
 

@@ -62,7 +62,7 @@ C {lab_pin.sym} 2120 -30 0 1 {name=loMFSd lab=FS}
 C {lab_pin.sym} 2120 30 0 1 {name=loMFSs lab=TAIL}
 C {lab_pin.sym} 2120 0 0 1 {name=loMFSb lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MA l=1u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {NMOS pair in weak inversion near 2/3 of VDDA, so the output covers the trim gate range} 40 340 0 0 0.2 0.2 {}
+T {NMOS pair in weak inversion near 0.55 VDDA, so the output covers the trim gate range} 40 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 300 0 0 {name=loMAg lab=NH}
 C {lab_pin.sym} 20 270 0 1 {name=loMAd lab=DA}
 C {lab_pin.sym} 20 330 0 1 {name=loMAs lab=TAIL}
@@ -126,7 +126,7 @@ T {20 pF integrator, referred to VDDA like the trim gate} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=la49 lab=VDDA}
 C {lab_pin.sym} 600 630 0 0 {name=la50 lab=VTRIM}
 C {sg13g2_pr/rhigh.sym} 900 600 0 0 {name=RN1 w=0.5e-6 l=60e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {N2 arm, 60 um: NH = (2 N2 + VREF + 2 VDDA) / 6 against VT = 2/3 VDDA, so N2 settles at VDDA - VREF/2, in the middle of the window between M3 and the buffer's output PMOS} 940 640 0 0 0.2 0.2 {}
+T {N2 arm, 60 um: NH = (2 N2 + VREF + 0.44 VDDA) / 4.44 against VT = 0.55 VDDA, so N2 settles at VDDA - VREF/2, in the middle of the window between M3 and the buffer's output PMOS} 940 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 570 0 0 {name=la51 lab=N2}
 C {lab_pin.sym} 900 630 0 0 {name=la52 lab=NH}
 C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=RN2 w=0.5e-6 l=120e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
@@ -137,12 +137,12 @@ C {sg13g2_pr/rhigh.sym} 1500 600 0 0 {name=RN3 w=0.5e-6 l=120e-6 model=rhigh bod
 T {VREF arm, 120 um, draws under 0.3 uA from VREF} 1540 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 570 0 0 {name=lv1 lab=NH}
 C {lab_pin.sym} 1500 630 0 0 {name=lv2 lab=VREF}
-C {sg13g2_pr/rhigh.sym} 1800 600 0 0 {name=RN4 w=0.5e-6 l=60e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {VDDA arm, 60 um, lifts NH to the pair's range} 1840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 600 0 0 {name=RN4 w=0.5e-6 l=270e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {VDDA arm, 270 um, lifts NH to 0.55 VDDA, where the NMOS pair keeps its tail source and its output side saturated} 1840 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 570 0 0 {name=lv3 lab=VDDA}
 C {lab_pin.sym} 1800 630 0 0 {name=lv4 lab=NH}
 C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=RV1 w=0.5e-6 l=18e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {five 18 um units above VT and three 60 um below, so VT sits at 2/3 of VDDA} 40 940 0 0 0.2 0.2 {}
+T {five 18 um units above VT and three 36.7 um below, so VT sits at 0.55 VDDA} 40 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 870 0 0 {name=la55 lab=VDDA}
 C {lab_pin.sym} 0 930 0 0 {name=la56 lab=VA}
 C {sg13g2_pr/rhigh.sym} 300 900 0 0 {name=RV2 w=0.5e-6 l=18e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
@@ -161,15 +161,15 @@ C {sg13g2_pr/rhigh.sym} 1200 900 0 0 {name=RV5 w=0.5e-6 l=18e-6 model=rhigh body
 T {divider unit} 1240 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 870 0 0 {name=la63 lab=VD}
 C {lab_pin.sym} 1200 930 0 0 {name=la64 lab=VT}
-C {sg13g2_pr/rhigh.sym} 1500 900 0 0 {name=RV6 w=0.5e-6 l=60e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1500 900 0 0 {name=RV6 w=0.5e-6 l=36.7e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 T {divider unit} 1540 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 870 0 0 {name=la65 lab=VT}
 C {lab_pin.sym} 1500 930 0 0 {name=la66 lab=VE}
-C {sg13g2_pr/rhigh.sym} 1800 900 0 0 {name=RV7 w=0.5e-6 l=60e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1800 900 0 0 {name=RV7 w=0.5e-6 l=36.7e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 T {divider unit} 1840 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 870 0 0 {name=la67 lab=VE}
 C {lab_pin.sym} 1800 930 0 0 {name=la68 lab=VF}
-C {sg13g2_pr/rhigh.sym} 2100 900 0 0 {name=RV8 w=0.5e-6 l=60e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 2100 900 0 0 {name=RV8 w=0.5e-6 l=36.7e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 T {divider unit} 2140 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 870 0 0 {name=la69 lab=VF}
 C {lab_pin.sym} 2100 930 0 0 {name=la70 lab=VSSA}
