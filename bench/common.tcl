@@ -100,7 +100,7 @@ proc run_deck {name text} {
     set output [read $handle]
     close $handle
     foreach line [split $output \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector} $line]} {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y|Timestep too small|simulation\(s\) aborted|no such vector} $line]} {
             error "ngspice on $name: [string trim $line]"
         }
     }
@@ -206,7 +206,7 @@ proc find_mos {cell gate ends} {
         if {[regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\s} $line -> name drain g source model]
                 && [string equal -nocase $g $gate]
                 && [lsort [string tolower [list $drain $source]]] eq [lsort [string tolower $ends]]} {
-            return "@n.xrx.[dict get {bias xbias lna xlna eq xeq level xlevel buffer xbuf} $cell].[string tolower $name].[string tolower $model]"
+            return "@n.xrx.[dict get {bias xbias lna xlna eq xeq level xlevel buffer xbuf} $cell].[string tolower $name].n[string tolower $model]"
         }
     }
     error "no MOS with gate $gate between $ends in $cell"

@@ -70,7 +70,7 @@ if {[catch {exec sh -c "cd '$rundir' && exec ngspice -b '$deck'" >& $log}]} {
 }
 set output [slurp $log]
 foreach line [split $output \n] {
-    if {[regexp {^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|failed} $line]} {
+    if {[regexp {^\s*(Error|ERROR|Fatal)\y|Timestep too small|simulation\(s\) aborted|no such vector|failed} $line]} {
         error "ngspice: [string trim $line]"
     }
 }
