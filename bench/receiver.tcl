@@ -75,17 +75,18 @@ set output [run_deck tails $text]
 set tail [expr {abs([value $output held_$neighbour] - [value $output held_$code])}]
 
 # Estimate from .noise of P - M for bits 1 and 0: two trials 11 cycles apart, each with its four
-# holds weighted as JOIN shares them, every hold a first-order RC of about 6 ns ending 12 ns
-# (early) or 200 ns (late) after its edge. Noise common to holds close in time cancels here as
-# in the circuit. To that come kT/C of the eight 1 pF holds and the auto-zeroed preamplifier
+# holds weighted as JOIN shares them. An early hold is a first-order RC of about 6 ns ending 15 ns
+# after its edge, a late one an RC of about 25 ns ending 200 ns after it. Noise common to holds
+# close in time cancels here as in the circuit. To that come kT/C of the eight 1 pF holds and the auto-zeroed preamplifier
 # (85 uV rms at 27 C from its own .noise, sampled twice).
 set hold_tau 6e-9
-set early_end 12e-9
+set early_end 15e-9
+set late_tau 25e-9
 set holds {}
 foreach start [list 0 [expr {11 * $period}]] {
     set fall [expr {$start + 5 * $period}]
-    lappend holds [list [expr {$start + 200e-9}] 0.25 $hold_tau] [list [expr {$fall + $early_end}] 0.25 $hold_tau]
-    lappend holds [list [expr {$start + $early_end}] -0.25 $hold_tau] [list [expr {$fall + 200e-9}] -0.25 $hold_tau]
+    lappend holds [list [expr {$start + 200e-9}] 0.25 $late_tau] [list [expr {$fall + $early_end}] 0.25 $hold_tau]
+    lappend holds [list [expr {$start + $early_end}] -0.25 $hold_tau] [list [expr {$fall + 200e-9}] -0.25 $late_tau]
 }
 lassign [measure::read_columns [file join $rundir onoise.txt]] freqs density
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]

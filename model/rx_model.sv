@@ -158,10 +158,12 @@ module rx_model import rx_params::*; #(
 
   // Sampler: holds 0 to 3 are early-rise, late-rise, early-fall and late-fall, on sets A and B.
   // An early hold times itself from its control's edge: the averaging resistor is bypassed
-  // for the first 4 ns, then OUT is averaged for 8 ns and held.
+  // for the first 5 ns, then OUT is averaged for 10 ns and held. A late hold averages through a
+  // slower RC, because it tracks for 150 ns.
   localparam real HOLD_TAU_NS = 6.0;
-  localparam real EARLY_START_NS = 4.0;
-  localparam real EARLY_END_NS = 12.0;
+  localparam real LATE_TAU_NS = 25.0;
+  localparam real EARLY_START_NS = 5.0;
+  localparam real EARLY_END_NS = 15.0;
 
   real  hold [0:1][0:3];
   real  early_age [0:1];
@@ -181,8 +183,8 @@ module rx_model import rx_params::*; #(
     comp = 1'b0;
   end
 
-  function automatic real track(input real held, input real value);
-    return held + (value - held) * STEP_NS / HOLD_TAU_NS;
+  function automatic real track(input real held, input real value, input real tau_ns);
+    return held + (value - held) * STEP_NS / tau_ns;
   endfunction
 
   always #(STEP_NS) begin
@@ -201,14 +203,14 @@ module rx_model import rx_params::*; #(
           if (early_age[set] < EARLY_START_NS)
             hold[set][slot] = out;
           else
-            hold[set][slot] = track(hold[set][slot], out);
+            hold[set][slot] = track(hold[set][slot], out, HOLD_TAU_NS);
         end
 
         // Late holds track while their control is high
         if (lr === 1'b1)
-          hold[set][1] = track(hold[set][1], out);
+          hold[set][1] = track(hold[set][1], out, LATE_TAU_NS);
         if (lf === 1'b1)
-          hold[set][3] = track(hold[set][3], out);
+          hold[set][3] = track(hold[set][3], out, LATE_TAU_NS);
       end
     end
     er_seen = (er === 1'b1);
