@@ -122,7 +122,8 @@ proc figure {name number} {
 proc run_codes {title name codes {celsius ""}} {
     global rundir
     set text [deck_head $title]
-    if {$celsius ne ""} { append text ".options temp=$celsius\n" }
+    # The header sets the corner's .temp, and a later .temp overrides it where .options temp does not
+    if {$celsius ne ""} { append text ".temp $celsius\n" }
     append text [channel] [diode] [idle_controls] [static_code]
     append text ".param code=16\nvlight light 0 dc 0 ac 1\n"
     append text ".control\n"
