@@ -943,3 +943,94 @@ below the model's flattest code: the 0.52 pF diode with a comparator offset of
 every case ends exactly one code below its flattest code. The small diode's
 decision is therefore close to the edge of the one-code window in the model
 as on the transistors (decision_snr in signoff/pending).
+
+Room at 1.08 V and 105 C
+------------------------
+
+The hot crossings of the last sections came from one stack. Between VDDA and
+VSSA the equalizer had R_L2 (or the buffer's output PMOS), M4, M3 and the sink
+with its cascode, each needing at least its V_DSAT, and at 105 C PSP's V_DSAT
+does not fall below about 0.15 V however wide the device. At 1.08 V that left
+about 90 mV for five margins, and two of the levels were referred to
+different things: X to VDDA through M4's gate, and SRC to N1, which itself
+falls as the bias rises with temperature. Exploration runs on the schematic
+(.op at the seven corners and crossings with an ideal N2 servo) showed that
+no choice of M4 or of N2's target fits: a narrower M4 gives it room at hot
+but takes M3 into triode at cold, where it was already 18 mV short.
+
+The equalizer now has no cascode. M3's drain, the fixed bleed and the level
+trim meet at N2, and the servo holds N2 at VDDA - VREF/2, 0.3 V below the
+supply at every corner. The window there runs from SRC + V_DSAT3 to VDDA -
+V_DSAT of the buffer's output PMOS, and M3 keeps 100 to 250 mV. The
+equalizer and the buffer take their bias from a new V_GS/R loop in the bias
+cell, whose current stays within -20 % and +17 % of tt over the corners and
+crossings where the constant-gm core goes from -34 % to +51 %. The sink is
+four times wider and twice longer (1280/4 um), with its cascode at L = 1 um,
+so the two V_DSATs sum to about 0.34 V at 105 C and the output resistance
+stays above 20 R_eq there. MCD is wider (2.4 um), which moves the cascode's
+bias down so that the sink and its cascode share the margin at the bottom
+of the signal.
+
+With lna, eq and ceq_bank extracted, the THD bench at 1.08 V and 105 C gives
+-45.1 dB with fast devices and -40.5 dB with slow ones (``signoff sim
+signoff/receiver.toml thd``, rows thd_hot_low_supply and the level rows
+beside it), against -34.0 and -32.2 dB before. The cost is bandwidth: N2 now
+carries M3's drain and the PMOS bleeds beside R_L2, so the channel's -3 dB
+bandwidth fell from about 140 to about 97 MHz with the 2.0 pF diode, against
+the 80 MHz row, and the flatness at the calibrated code rose by about
+0.05 dB.
+
+Level servo at VDDA - VREF/2
+----------------------------
+
+The first servo for the new target kept the PMOS pair and summed N2 and VREF
+on a divider against VDDA/2. The wider trim needs its gate near 0.9 V at
+fast_hot, which is above the PMOS pair's output range there, so N2 settled
+34 mV high. An NMOS pair reaches that range. At a common mode of 2/3 of VDDA
+its output side ran in triode at fast_hot, which left the OTA a gain of
+about 5 and the loop a DC gain of 1.6 (level_loop bench). At 0.55 VDDA both
+the tail source and the pair's output side are saturated at every corner,
+and N2 sits within 9 mV of its target at the corners and crossings (.op).
+
+The mirror load is 0.5/8 um, so that its diode stays above 4 kT/q at 30 nA
+and 105 C, the cause of the old 30 mV offset. A load that long cannot carry
+the 10 uA of the fast tail in reset, which was the suspected cause of an
+earlier failure, so two 2/2 um devices join the mirror through switches
+while RST_N is low. With the narrow pair, .op at slow_cold once found a
+state with the trim fully on and N2 at 0.25 V; a wider pair (16/1 um) lowers
+the tail in reset and the state has not been seen since.
+
+Early holds nearer their edge
+-----------------------------
+
+The early holds were first moved to 9 ns after their edge, as the earlier
+attempt 1 did, and then to 12 ns, with the step 1.3 times larger. At 12 ns
+the receiver bench calibrated the 2.0 pF diode at fast_hot to code 31 against
+29 and the 0.52 pF diode to 10 against 7 (lna, eq and ceq_bank extracted).
+The cause is in how an early hold works: it averages OUT from a few ns after
+the edge, while OUT is still rising, and the part of the edge that it sees
+reads as a tail of the same sign after either edge. That part depends on
+how fast the channel settles, which differs between corners, so it shifts
+the null by a different number of codes at each. With the cascode gone the
+channel settles more slowly than when attempt 1 was run. At 15 ns the same
+channel and step calibrate every corner within one code, so the early holds
+stay at 15 ns. The late holds now average through about 25 ns instead of
+6 ns, because they track for 150 ns, which takes the channel's share of the
+decision noise from about 90 to 74 uV at slow_cold with the 0.52 pF diode.
+
+Bench checks that checked nothing
+---------------------------------
+
+Two bench procedures never did what they said:
+
+- The ngspice log check in bench/common.tcl and bench/step_loop.tcl matched
+  ``Error`` followed by ``\b``, which in Tcl's regular expressions is a
+  backspace, not a word boundary. No "Error:" line ever failed a run; a
+  figure that depended on a failed line was only caught when its value was
+  missing. The check now uses ``\y``.
+- The excursion bench set its temperature with ``.options temp``, which the
+  header's ``.temp`` from signoff overrides, so both of its searches ran at
+  the corner's own temperature and the row temperature_excursion compared
+  two identical sweeps. It now writes ``.temp``. At tt the flattest code of
+  the 2.0 pF diode moves from 27 at -40 C to 28 at 105 C, and the worst
+  cross flatness is 0.53 dB.
