@@ -15,21 +15,31 @@ M1 (60/0.13 um, about 0.9 mA) has an rppd source resistor with gm1 R_s near
 feeds the cascode node, so R_L1 (775 Ohm) carries only about 0.2 mA and N1
 sits near 1.0 V at tt. The gain from IN to N1 is about 3.6.
 
-The equalizer M3 (200/0.2 um, 0.7 mA) has R_eq (5.3 kOhm, rhigh) and the bank
-in its source, with a cascoded sink carrying most of its current. M4 cascodes
-M3 with its gate on VDDA, and the equalizer's bleed feeds the node between
-them. R_L2 (1.35 kOhm) is the load, and R_f (about 120 kOhm) ties N2 back to N1 for
-the DC levels. The zero 1/(R_eq C_eq) cancels the input pole when
+The equalizer M3 (200/0.2 um, about 0.5 mA) has R_eq (5.3 kOhm, rhigh) and
+the bank in its source, with a cascoded sink carrying most of its current.
+Its drain is N2, where R_L2 (1.35 kOhm) is the load and a PMOS bleed and the
+level trim supply the rest of M3's current. R_f (about 120 kOhm) ties N2 back
+to N1 for the DC levels. The zero 1/(R_eq C_eq) cancels the input pole when
 C_eq = R_in C_T / R_eq. The class-AB buffer follows at unity gain.
 
-The sink MSK (320/2 um) and its cascode MSKC (320/0.5 um) share what is left
-below SRC, which is only about 70 mV of headroom at slow_cold with 2 uA of
-average light and about 120 mV at fast_hot. MSKC's gate VCS comes from the
-diode MCD, fed with 20 uA by MPC. MCD is 1.3/1 um, because a short diode's
-V_GS rises less from slow_cold to fast_hot, so VCS spreads over the corners
-by about 67 mV and SK follows SRC closely enough that both devices keep
-saturation at every corner. With light the least margin is 30 mV at
-slow_cold (MSK) and 24 mV at fast_hot (MSKC), see doc/failures.rst.
+The first circuit had a cascode M4 above M3 with its gate on VDDA. At 1.08 V
+and 105 C that stack did not fit: M4 wanted N2 above about 0.86 V and the
+buffer's input below about 0.81 V, and the sink had no room under SRC. The
+cascode is gone, and the level servo now holds N2 0.3 V below VDDA at every
+corner. M3 then keeps 100 to 250 mV above its saturation voltage, the bleed
+and the trim have 0.3 V, and the buffer's output PMOS has as much. The price
+is N2's capacitance against R_L2, which sets the channel's bandwidth near
+97 MHz with the 2.0 pF diode (80 MHz required).
+
+The sink MSK (1280/4 um, 21 times the reference MNB) and its cascode MSKC
+(320/1 um) share what is left below SRC. SRC falls by about 60 mV at the
+bottom of the THD signal and about 120 mV at the bottom of the calibration
+step, and at 105 C neither device gets its V_DSAT below about 0.15 V, so the
+sink is wide for a low V_DSAT and long for its output resistance, which stays
+above 20 R_eq at 105 C. MSKC's gate VCS comes from the diode MCD (2.4/1 um),
+fed with 20 uA by MPC. MCD sets the split: at the hot low-supply points the
+sink keeps about 40 mV at rest and its cascode the rest, so that at the
+bottom of the signal both are still saturated.
 
 The bias mirrors of the input stage and the equalizer reach their gates
 through about 110 kOhm with 5 pF (6 pF for the sink). Without this filter the bias
@@ -38,60 +48,45 @@ noise. A switch across each filter resistor is closed while RST_N is low, so the
 gates follow their references during power-up and have settled when calibration
 starts. Each block takes RST_N through its own inverters.
 
+Bias
+----
+
+The bias cell has two references. A constant-gm beta multiplier with an rppd
+resistor biases the input stage, the step source, the preamplifier and the
+level servo, so that gm1 R_s, and with it A1 and the noise, hold over the
+corners. Its current rises from 13 uA at slow_cold to 30 uA at fast_hot. The
+equalizer and the buffer need no constant gm, and at 105 C every extra uA
+costs headroom, so they take their 20 uA from a V_GS/R loop: M1C (4/2 um)
+sets its own V_GS across RC (rppd, about 31 kOhm), and M2C closes the loop
+through a PMOS mirror. That current falls a little at hot where the
+constant-gm current rises, and stays between 16 and 21 uA over the corners
+and crossings. Each loop has its own start-up device, and bias_startup shows
+both within 5 % after a supply ramp.
+
 Level servo
 -----------
 
 N2 is set by the small difference between M3's current and the equalizer's
-bleed, and both follow the bias current, which spreads by -34 % to +51 % over
-the corners. Left alone, N2 sat at 0.98 V on a 1.08 V supply at slow_cold,
-above the buffer's input range. The level servo (xschem/level.sch) holds N2 at
-3/4 of VDDA. A PMOS pair in weak inversion compares 2/3 of N2, taken by a
-0.5 MOhm divider, with VDDA/2, and integrates the difference on 20 pF. Its output
-drives MPT, a trim PMOS beside the fixed bleed MPBL in the equalizer, so the
-fixed bleed carries 16 times the reference and the trim the rest.
+bleed, and a few per cent of either moves it across the buffer's range. The
+level servo (xschem/level.sch) holds N2 at VDDA - VREF/2. Its NMOS pair in weak
+inversion compares NH, which a divider takes from N2, VREF and VDDA as
+(2 N2 + VREF + 0.44 VDDA) / 4.44, with VT = 0.55 VDDA from a second divider,
+so that the two are equal when N2 = VDDA - VREF/2. The difference is
+integrated on 20 pF, and the output drives MPT, a trim PMOS beside the fixed
+bleed MPBL at N2. We chose a fixed drop below VDDA because every limit on N2
+at the top is referred to VDDA (the buffer's output PMOS and the bleeds), while
+M3 needs N2 only a V_DSAT above SRC, which sits well below at every corner.
+VREF gives that drop without a temperature coefficient of its own.
 
-The servo's tail is about 60 nA, which puts its loop crossover near 5 kHz
-(level_loop bench), far below the 200 kHz edge of the flatness band. While
-RST_N is low it gets 10 uA more, so it settles within the power-up time, and
-while CAL_ON is high a transmission gate holds its output, so it cannot
-answer the calibration step.
-
-.. list-table:: N2 at rest (n2_v of the level_loop bench) and the buffer's input-pair margin at the calibrated code (receiver bench), both from bash .ci/run on a clean clone of commit 5a00bd1, lna, eq and ceq_bank extracted
-   :header-rows: 1
-
-   * - Corner
-     - VDDA
-     - N2
-     - Buffer input pair, least V_DS - V_DSAT
-   * - tt
-     - 1.20 V
-     - 0.917 V
-     - 63 mV
-   * - slow_cold
-     - 1.08 V
-     - 0.821 V
-     - 90 mV
-   * - fast_hot
-     - 1.32 V
-     - 1.022 V
-     - 30 mV
-
-At fast_hot the window is narrow from both sides, because M4's gate sits on
-VDDA, so X rises with the supply and N2 must stay a saturation voltage above
-X. At 1.08 V and 105 C (the hot crossings) the window closes: M4 needs N2
-above about 0.86 V and the buffer's input pair below about 0.81 V
-(doc/failures.rst, "The hot crossings at 1.08 V").
-
-The OTA's mirror load (2/2 um) carries about 50 nA. At 105 C with fast devices
-its diode sits at about 55 mV, below 4 kT/q, so the mirror copies unequally
-and N2 sits about 30 mV above its target there (fast_hot, and the hot
-crossings); the receiver's corners are met with that offset. A 0.5/8 um load
-removed the offset, but with it the 2.0 pF diode calibrated to code 31
-against 29 at fast_hot, and it was taken back (doc/failures.rst, "Level servo offset at
-105 C"). The reference was first 3/8 of VDDA with N2 halved; at VDDA/2 the
-pair's tail sits about 0.13 V higher, so that the servo's output reaches the
-trim's off end with fast devices, wcs passives, 1.32 V and -40 C
-(doc/crossings.rst).
+The servo's tail is about 0.1 to 0.2 uA, which puts its loop crossover
+between 2 and 8 kHz (level_loop bench), far below the 200 kHz edge of the
+flatness band. While RST_N is low the tail gets 10 uA more and two wider
+mirror devices join the 0.5/8 um load, so the servo settles within the
+power-up time, and while CAL_ON is high a transmission gate holds its
+output, so it cannot answer the calibration step. The 0.5/8 um load keeps the
+mirror's diode above 4 kT/q at 105 C, which removed the 30 mV offset that a
+2/2 um load had there. N2 settles within 9 mV of its target at the corners
+and crossings (.op, doc/failures.rst, "Level servo at VDDA - VREF/2").
 
 C_eq bank
 ---------
