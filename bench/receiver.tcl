@@ -1,5 +1,6 @@
 # Calibration from reset release with the sequencer in the loop, then the channel at the code it chose
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] preamp_noise.tcl]
 
 set period 50e-9
 # Released a quarter period after a rising clock edge, away from both edges
@@ -92,7 +93,8 @@ lassign [measure::read_columns [file join $rundir onoise.txt]] freqs density
 set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
 set channel [measure::held_noise $freqs $density $holds 1e3 1e9 10000]
 set ktc [expr {1.380649e-23 * $kelvin / 1e-12 / 2.0}]
-set preamp [expr {85e-6 * sqrt($kelvin / 300.15)}]
+set preamp [preamp_noise]
+figure preamp_noise_uv [expr {$preamp * 1e6}]
 set sigma [expr {sqrt($channel ** 2 + $ktc + 2.0 * $preamp ** 2)}]
 figure tail_one_code_uv [expr {$tail * 1e6}]
 figure decision_channel_noise_uv [expr {$channel * 1e6}]

@@ -161,21 +161,97 @@ That is 101 cycles. CAL_DONE rises on the 101st rising edge after the
 release, at most 5.05 us later at 20 MHz. With CAL_EN low the code follows
 CODE_IN from the third edge.
 
+Preamplifier
+~~~~~~~~~~~~
+
+The preamplifier has two NMOS stages with resistor loads. Capacitors couple
+each stage to the next and hold its output offset while AZ is high
+(output-offset storage). Its inputs sit at OUT's level, VDDA - 0.3 V, and PMOS
+bleeds carry most of each stage's current, so that the loads drop only about
+0.3 V and the input pairs stay saturated at 1.08 V.
+
+The first stage sets the noise. Its pair is 48/0.5 um in six fingers, and its
+tail, four fingers of the 4/1 um bias diode, carries four times IB (84 uA at
+tt), which puts gm/Id near 22. The bleeds carry about 36 of the 42 uA of each
+side into 50 kOhm loads. The second stage is as before, 20 uA into an 8/1 um
+pair and 150 kOhm loads. A 38 fF capacitor across the second stage's outputs
+narrows the band as far as the settling allows. After a small step at JOIN
+the output is within 1 % of its final value in 46 ns at slow_cold and 28 ns
+at tt, and LATCH rises 50 ns after JOIN.
+
+.. list-table:: Preamplifier alone with the latch as its load, inputs at OUT's level, channel bias (.noise and .ac)
+   :header-rows: 1
+
+   * - Corner
+     - Gain at 1 MHz
+     - Bandwidth (-3 dB)
+     - Input noise, 100 kHz to 1 GHz
+     - After the auto-zero
+     - VDDA current, CAL_ON high
+   * - tt
+     - 90
+     - 22 MHz
+     - 39 uV
+     - 55 uV
+     - 124 uA
+   * - slow_cold
+     - 157
+     - 14 MHz
+     - 29 uV
+     - 41 uV
+     - 70 uA
+   * - fast_hot
+     - 41
+     - 39 MHz
+     - 56 uV
+     - 79 uV
+     - 194 uA
+
+The first design ran 20 uA in a 16/1 um pair and gave 79, 59 and 115 uV at
+these corners (112, 84 and 162 uV after the auto-zero) from half the current.
+The wider pair loads P and M with about 210 fF at tt (INP driven, INM held,
+1 MHz) against 115 fF before, which is 10 % of one joined set of holds. At JOIN
+that much of the previous trial's P - M stays on the inputs. In the comparator
+bench at tt P - M moves by less than 0.1 uV while the latch decides, with
+either design. With CAL_ON low the stage currents are off, as before.
+
+.. list-table:: Comparator bench, ten mismatch samples, OUT at VDDA - 0.3 V (offset_signed in uV, samples 1 to 10)
+   :header-rows: 1
+
+   * - Corner
+     - Samples 1 to 10
+     - Worst
+   * - tt
+     - -10, -10, -30, -10, 30, 10, -30, 30, -30, -50
+     - 50
+   * - slow_cold
+     - -10, 30, -10, -10, 10, -30, -70, 10, -30, -50
+     - 70
+   * - fast_hot
+     - -70, -50, -130, -110, 110, -50, -70, -30, -150, -150
+     - 150
+
+The fast_hot row sits at the 150 uV limit (doc/failures.rst, "Comparator
+offset at fast_hot").
+
 Decision noise
 ~~~~~~~~~~~~~~
 
 ngspice transients are noiseless, so the noise at the decision is an estimate
 from .noise, made by the receiver bench at the calibrated code. OUT's noise
-spectrum is weighted with the holds of bits 1 and 0: four holds a trial, each
-a first-order RC of about 6 ns ending 15 ns (early) or 200 ns (late) after its
+spectrum is weighted with the holds of bits 1 and 0: four holds a trial, each a
+first-order RC of about 6 ns ending 15 ns (early) or 200 ns (late) after its
 edge, shared by JOIN with weights of 1/4, over two trials 11 cycles apart.
-Noise that is common to holds close in time cancels in that sum, as it does
-in the circuit, so most of OUT's low-frequency noise drops out. To that come
-kT/C of the eight 1 pF holds and the preamplifier, whose 85 uV rms at 27 C
-(13.6 nV/rtHz over about 26 MHz, from its own .noise) is sampled twice by the
-auto-zero. One code's tail is the change of P - M after JOIN between one trial
-at the calibrated code and one at the next code. The row asks that tail to
-reach the comparator's 150 uV offset limit plus 3 sigma.
+Noise that is common to holds close in time cancels in that sum, as it does in
+the circuit, so most of OUT's low-frequency noise drops out. To that come kT/C
+of the eight 1 pF holds and the preamplifier's own noise, counted twice because
+the auto-zero samples it as well. The receiver bench measures the latter at its
+corner with .noise of the preamplifier alone (bench/preamp_noise.tcl, the table
+above): the output noise from 100 kHz to 1 GHz over the gain at 1 MHz. The
+auto-zero comes at most about 4.5 us before a decision, so noise below 100 kHz
+cancels between the two samples. One code's tail is the change of P - M after
+JOIN between one trial at the calibrated code and one at the next code. The row
+asks that tail to reach the comparator's 150 uV offset limit plus 3 sigma.
 
 .. list-table:: Decision estimate, receiver bench of the sign-off run (lna, eq and ceq_bank extracted)
    :header-rows: 1
@@ -212,9 +288,10 @@ reach the comparator's 150 uV offset limit plus 3 sigma.
 With the small diode one code moves P - M by only 0.3 to 0.45 mV at tt and
 slow_cold, which is comparable to 3 sigma, so a decision one code from the null
 is not reliable on silicon there. The large diode gives two to three times the
-tail. The preamplifier's share (120 uV after the auto-zero) and the channel's
-share in P - M (105 to 165 uV) are of the same size, so both the tail and the
-preamplifier's noise have to change to close the row.
+tail. The table was taken with the first preamplifier, whose share after the
+auto-zero (about 120 uV at 27 C, then a fixed figure) was as large as the
+channel's share in P - M (105 to 165 uV). The present preamplifier halves its
+share, so the channel's own noise and the tail now decide the row.
 
 Benches
 -------
@@ -243,8 +320,9 @@ most 0.2 ns steps, which moves a held tail by about 2 % against 0.1 ns, and
      - calibration from reset release, released a quarter period after a
        clock edge, then the code search: code, code error, transimpedance,
        bandwidth, flatness, power, and at the calibrated code the levels and
-       flatness with 2 uA of light, .noise at OUT and one trial at that code
-       and the next for the decision estimate
+       flatness with 2 uA of light, .noise at OUT and of the preamplifier
+       alone, and one trial at that code and the next for the decision
+       estimate
    * - sweep
      - the code search, also under mismatch
    * - decide
@@ -258,7 +336,8 @@ most 0.2 ns steps, which moves a held tail by about 2 % against 0.1 ns, and
    * - powerup
      - calibration after a 1 us VDDA ramp from zero, RST_N released 2 us later
    * - comparator
-     - sampler, preamplifier and latch over a slow ramp of the tail
+     - sampler, preamplifier and latch, the tail set by a successive
+       approximation
    * - buffer_loop, step_loop, level_loop
      - the buffer's, the step source's and the level servo's loops opened
        for .ac (the step source's with Tian's probe on a cut copy of the
@@ -274,6 +353,28 @@ most 0.2 ns steps, which moves a held tail by about 2 % against 0.1 ns, and
    * - flow
      - the sequencer through the kit's stock OpenROAD flow, timed at the slow
        and fast Liberty corners with a 5 % derate
+
+The comparator bench (bench/comparator.sp) is a plain deck. It runs the
+sampler, the preamplifier and the latch on the channel's trial timing, with OUT
+modelled as a source at VDDA - 0.3 V that steps by 20 mV and carries a tail x,
+so that P - M after JOIN is x. The stimulus runs a successive approximation on
+x and holds each decision itself. Trials 0 and 1 only bring the holds to their
+working levels (doc/failures.rst, "First trials of the comparator bench").
+Trial 2 puts 0 uV on P - M, and each later trial moves x by half the previous
+move, starting with 160 uV, down when COMP was high and up when it was low.
+After five decisions the offset is the middle of the last 20 uV interval, for
+example +10 uV for the decisions 0, 1, 1, 1, 1. The run prints no figure when a
+COMP reading is neither low nor high, when the tail that was applied differs
+from the one that the readings call for, or when all five decisions agree,
+because the offset then lies beyond 300 uV.
+
+The seven trials take 4.5 us of simulated time against 9.4 us for the 16-trial
+ramp of 40 uV steps that the bench ran before. With the first preamplifier and
+OUT at VDDA - 0.3 V in both, the two found the same offset within 10 uV in each
+of the ten mismatch samples at tt, and a sample took 56 s of CPU against 131 s.
+Without mismatch the present bench takes 55 s at tt, against 173 s for the
+ramp. tcl/tests/comparator.test runs the search with an ideal comparator in
+place of the blocks.
 
 Channel model
 -------------

@@ -733,6 +733,42 @@ Decision noise (estimate from .noise)
    is larger. The receiver bench now estimates the whole of it (see "Decision noise estimate"
    above and doc/design.rst).
 
+First trials of the comparator bench
+   The first cut of the successive approximation started the search in the
+   first trial after the auto-zero. Under mismatch it printed +10 uV for six of
+   ten samples at tt and for all ten at slow_cold, that is a low first decision
+   at 0 uV and high ones from 20 uV up, and in sample 6 at tt it gave +10 uV
+   where the ramp gave -40 uV. Eight trials at a fixed tail of 0 uV showed why.
+   P - M after the first JOIN was -388 and -160 uV in slow_cold samples 1 and
+   2, -16 and -12 uV after the second, and from the third on it stayed within
+   15 uV of its final value. The early holds came out 0.5 to 1.5 mV lower in
+   the first trial than in the later ones. They track OUT for only about 15 ns,
+   so they keep part of the level that they start from, which from the second
+   trial on is the level that JOIN left them at. Starting the holds at OUT's
+   level with .ic changed nothing. The ramp hardly showed it, because its first
+   trial lies 300 uV below any offset, but it lost fast_hot sample 3 of the
+   present preamplifier to it (high at -300 uV, then low up to -180 uV). The
+   bench now spends trials 0 and 1 on bringing the holds to their working
+   levels and starts the search in trial 2.
+
+Comparator offset at fast_hot
+   With OUT at VDDA - 0.3 V and the present preamplifier, ten mismatch samples
+   of the comparator bench reach 150 uV at fast_hot (samples 9 and 10), which
+   meets the 150 uV limit with no margin, against 50 uV at tt and 70 uV at
+   slow_cold. The first preamplifier does no better there. Its 16-trial ramp
+   with OUT at 0.76 VDDA, as the bench stood before, gave -160 uV, 0, no figure
+   and -120 uV for fast_hot samples 1 to 4, and the successive approximation
+   gave -150, -10, -290 and -90 uV at 0.76 VDDA and -130, -10, below -300 and
+   -130 uV at VDDA - 0.3 V. Most of it comes before the preamplifier. With no
+   tail, P - M after JOIN is +55 uV at fast_hot without mismatch and +80 to
+   +100 uV in samples 1 to 3, while at tt without mismatch it stays within 5 uV
+   of the tail, so at fast_hot the sampler alone moves the flip point by -55 to
+   -100 uV. Two other second stages were tried on the ten samples. Loads of 210
+   kOhm raised the gain at fast_hot from 41 to 54 but gave 170 uV, and 75 fF
+   from each output to VSSA in place of the 38 fF across them gave 190 uV,
+   although both helped in some samples by up to 80 uV. Neither is taken. The
+   margin has to come from the sampler at fast_hot.
+
 Sequencer outputs wider than 32 bits
 ------------------------------------
 
@@ -763,8 +799,9 @@ The last two differ from the first in the level servo only, and nothing else
 ran beside the last one, so the cause of the rise is not known. The largest
 items are the six receiver runs (11 to 13 minutes of wall time each in the
 last run), the ten mismatch samples of the comparator bench (about 5 minutes
-each, a 16-trial ramp) and the powerup run (9 minutes). The comparator's ramp
-could become a successive approximation of 5 trials; that is not done yet.
+each, a 16-trial ramp) and the powerup run (9 minutes). The comparator bench
+has since become a successive approximation of seven trials, which takes
+about 45 % of the ramp's CPU time under mismatch (doc/design.rst, "Benches").
 
 Crossings
 ---------

@@ -4,7 +4,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_columns gain_db_at flatness_db bandwidth thd_db \
-        integrate_noise crossing cal_time settle_time phase_margin best_code offset
+        integrate_noise referred_noise crossing cal_time settle_time phase_margin best_code offset
 }
 
 # Input checks
@@ -297,6 +297,20 @@ proc measure::integrate_noise {freqs density f1 f2} {
         set total [expr {$total + $part}]
     }
     return [expr {sqrt($total)}]
+}
+
+# Output noise over a band referred to the input by the gain at f_ref, with both spectra of one
+# .noise run. The gain is onoise over inoise, so f_ref must lie where the gain is flat.
+proc measure::referred_noise {freqs onoise inoise f1 f2 f_ref} {
+    set output [integrate_noise $freqs $onoise $f1 $f2]
+    set freqs [numbers freqs $freqs 2]
+    set onoise [numbers onoise $onoise 2]
+    set inoise [numbers inoise $inoise 2]
+    same_length freqs $freqs inoise $inoise
+    positive inoise $inoise
+    set f_ref [positive f_ref [number f_ref $f_ref]]
+    set gains [lmap out $onoise in $inoise { expr {$out / $in} }]
+    return [expr {$output / [interpolate $freqs $gains $f_ref "f_ref"]}]
 }
 
 # Noise of a sample that tracks the signal through a first-order RC of time constant tau

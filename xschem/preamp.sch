@@ -156,12 +156,12 @@ C {lab_pin.sym} -20 520 0 0 {name=l90 lab=CALB}
 C {lab_pin.sym} 20 550 0 1 {name=l91 lab=VSSA}
 C {lab_pin.sym} 20 520 0 1 {name=l92 lab=VSSA}
 T {holds mirrors off, minimum size} 60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=MTAIL1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=MTAIL1 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 490 0 1 {name=l93 lab=T1}
 C {lab_pin.sym} 340 520 0 0 {name=l94 lab=NB}
 C {lab_pin.sym} 380 550 0 1 {name=l95 lab=VSSA}
 C {lab_pin.sym} 380 520 0 1 {name=l96 lab=VSSA}
-T {20 uA tail, 1:1 with diode} 420 450 0 0 0.2 0.2 {}
+T {80 uA tail, four fingers of the diode} 420 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MTAIL2 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 490 0 1 {name=l97 lab=T2}
 C {lab_pin.sym} 700 520 0 0 {name=l98 lab=NB}
@@ -186,38 +186,38 @@ C {lab_pin.sym} 1780 520 0 0 {name=l110 lab=CALT}
 C {lab_pin.sym} 1820 490 0 1 {name=l111 lab=VDDA}
 C {lab_pin.sym} 1820 520 0 1 {name=l112 lab=VDDA}
 T {holds bleeds off, minimum size} 1860 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 520 0 0 {name=MIN1P l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 520 0 0 {name=MIN1P l=0.5u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 490 0 1 {name=l113 lab=X1M}
 C {lab_pin.sym} 2140 520 0 0 {name=l114 lab=INP}
 C {lab_pin.sym} 2180 550 0 1 {name=l115 lab=T1}
 C {lab_pin.sym} 2180 520 0 1 {name=l116 lab=VSSA}
-T {input pair, gm/Id near 20, noise} 2220 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 520 0 0 {name=MIN1M l=1u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, wide and short for gm, gm/Id near 22} 2220 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 520 0 0 {name=MIN1M l=0.5u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 490 0 1 {name=l117 lab=X1P}
 C {lab_pin.sym} 2500 520 0 0 {name=l118 lab=INM}
 C {lab_pin.sym} 2540 550 0 1 {name=l119 lab=T1}
 C {lab_pin.sym} 2540 520 0 1 {name=l120 lab=VSSA}
-T {input pair, gm/Id near 20, noise} 2580 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 520 0 0 {name=MBLX1P l=1u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, wide and short for gm, gm/Id near 22} 2580 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 520 0 0 {name=MBLX1P l=1u w=13.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2900 550 0 1 {name=l121 lab=X1P}
 C {lab_pin.sym} 2860 520 0 0 {name=l122 lab=PB}
 C {lab_pin.sym} 2900 490 0 1 {name=l123 lab=VDDA}
 C {lab_pin.sym} 2900 520 0 1 {name=l124 lab=VDDA}
-T {bleeds about 8.5 of 10 uA, keeps the R drop low} 2940 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3240 520 0 0 {name=RLX1P w=0.5u l=50u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {bleeds about 36 of 42 uA, keeps the R drop low} 2940 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3240 520 0 0 {name=RLX1P w=0.5u l=16u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3240 490 0 0 {name=l125 lab=VDDA}
 C {lab_pin.sym} 3240 550 0 0 {name=l126 lab=X1P}
-T {about 150 kOhm load, sets the gain} 3300 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 520 0 0 {name=MBLX1M l=1u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 50 kOhm load, sets the gain} 3300 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 520 0 0 {name=MBLX1M l=1u w=13.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 550 0 1 {name=l127 lab=X1M}
 C {lab_pin.sym} 3580 520 0 0 {name=l128 lab=PB}
 C {lab_pin.sym} 3620 490 0 1 {name=l129 lab=VDDA}
 C {lab_pin.sym} 3620 520 0 1 {name=l130 lab=VDDA}
-T {bleeds about 8.5 of 10 uA, keeps the R drop low} 3660 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 3960 520 0 0 {name=RLX1M w=0.5u l=50u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {bleeds about 36 of 42 uA, keeps the R drop low} 3660 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3960 520 0 0 {name=RLX1M w=0.5u l=16u model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3960 490 0 0 {name=l131 lab=VDDA}
 C {lab_pin.sym} 3960 550 0 0 {name=l132 lab=X1M}
-T {about 150 kOhm load, sets the gain} 4020 450 0 0 0.2 0.2 {}
+T {about 50 kOhm load, sets the gain} 4020 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MBLX2P l=1u w=3.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 810 0 1 {name=l133 lab=X2P}
 C {lab_pin.sym} -20 780 0 0 {name=l134 lab=PB}
@@ -338,3 +338,7 @@ C {lab_pin.sym} 3220 1040 0 0 {name=l206 lab=AZ1B}
 C {lab_pin.sym} 3260 1010 0 1 {name=l207 lab=VCM}
 C {lab_pin.sym} 3260 1040 0 1 {name=l208 lab=VDDA}
 T {input short, minimum size} 3300 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1040 0 0 {name=CX2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 1010 0 0 {name=l209 lab=X2P}
+C {lab_pin.sym} 3600 1070 0 0 {name=l210 lab=X2M}
+T {38 fF across stage 2, narrows the noise band} 3660 970 0 0 0.2 0.2 {}

@@ -287,6 +287,60 @@ test integrate_noise-1.5 {zero density} -body {
     measure::integrate_noise {1e6 1e7 1e8} {1e-12 0 1e-12} 1e6 1e8
 } -returnCodes error -match glob -result {density must be positive*}
 
+# referred_noise
+
+# White input noise d through a gain of a0 with a pole at fp: the output integrates to
+# a0 d sqrt(fp (atan(f2 / fp) - atan(f1 / fp))), and the gain at 1 MHz is a0 within 0.1 %.
+proc amplified_noise {d a0 fp} {
+    set freqs [log_sweep 1e4 1e10 40]
+    set gains [one_pole $freqs $a0 $fp]
+    set onoise [lmap gain $gains { expr {$gain * $d} }]
+    set inoise [lmap gain $gains { expr {$d} }]
+    return [list $freqs $onoise $inoise]
+}
+
+test referred_noise-1.1 {white 7 nV/rtHz over a 20 MHz pole, 100 kHz to 1 GHz} -body {
+    lassign [amplified_noise 7e-9 85.0 20e6] freqs onoise inoise
+    set expected [expr {7e-9 * sqrt(20e6 * (atan(1e9 / 20e6) - atan(1e5 / 20e6)))
+                        * hypot(1.0, 1e6 / 20e6)}]
+    near [measure::referred_noise $freqs $onoise $inoise 1e5 1e9 1e6] $expected [expr {0.01 * $expected}]
+} -result ok
+
+test referred_noise-1.2 {the gain does not enter} -body {
+    lassign [amplified_noise 7e-9 85.0 20e6] freqs onoise inoise
+    set low [measure::referred_noise $freqs $onoise $inoise 1e5 1e9 1e6]
+    lassign [amplified_noise 7e-9 20.0 20e6] freqs onoise inoise
+    near [measure::referred_noise $freqs $onoise $inoise 1e5 1e9 1e6] $low [expr {1e-6 * $low}]
+} -result ok
+
+test referred_noise-1.3 {half the band gives 1/sqrt(2) of the noise} -body {
+    lassign [amplified_noise 7e-9 85.0 20e6] freqs onoise inoise
+    set wide [measure::referred_noise $freqs $onoise $inoise 1e5 1e9 1e6]
+    lassign [amplified_noise 7e-9 85.0 10e6] freqs onoise inoise
+    near [expr {[measure::referred_noise $freqs $onoise $inoise 1e5 1e9 1e6] / $wide}] \
+        [expr {1.0 / sqrt(2.0)}] 0.01
+} -result ok
+
+test referred_noise-1.4 {spectra of unequal length} -body {
+    lassign [amplified_noise 7e-9 85.0 20e6] freqs onoise inoise
+    measure::referred_noise $freqs $onoise [lrange $inoise 1 end] 1e5 1e9 1e6
+} -returnCodes error -match glob -result {*differ in length*}
+
+test referred_noise-1.5 {zero input noise} -body {
+    lassign [amplified_noise 7e-9 85.0 20e6] freqs onoise inoise
+    measure::referred_noise $freqs $onoise [lreplace $inoise 3 3 0] 1e5 1e9 1e6
+} -returnCodes error -match glob -result {inoise must be positive*}
+
+test referred_noise-1.6 {reference outside the data} -body {
+    lassign [amplified_noise 7e-9 85.0 20e6] freqs onoise inoise
+    measure::referred_noise $freqs $onoise $inoise 1e5 1e9 1e3
+} -returnCodes error -match glob -result {f_ref 1000 lies outside the data*}
+
+test referred_noise-1.7 {garbled output noise} -body {
+    lassign [amplified_noise 7e-9 85.0 20e6] freqs onoise inoise
+    measure::referred_noise $freqs [lreplace $onoise 5 5 nan] $inoise 1e5 1e9 1e6
+} -returnCodes error -match glob -result {density has a bad value at index 5*}
+
 # crossing
 
 set wave_times {0 1 2 3 4 5 6}
