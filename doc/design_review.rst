@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work began (findings F1 to F10), and a
 second reading of the plan added six cases (C1 to C6). The first circuit was
-then reviewed as built (R1 to R9). Each row below gives the failing case in
+then reviewed as built (R1 to R9), and the second circuit and the changes
+planned after it were reviewed too (R10 to R19). Each row below gives the failing case in
 short, its severity, what the design does about it and the run that shows
 where it stands. "Open" rows are on signoff/pending.
 
@@ -41,7 +42,11 @@ where it stands. "Open" rows are on signoff/pending.
      - hazard
      - The cells switch to VDDA through PMOS devices, so an off plate pushed
        above VDDA meets an off PMOS and its well diode, not a channel.
-     - No run prints the plate voltage yet. Open.
+     - receiver.off_plate_min_v and off_plate_max_v during the calibration,
+       thd.off_plate_min_v and off_plate_max_v during the THD signal (the
+       top cell, off at every flattest code). At fast_hot the plate stays
+       within 30 mV above VDDA, far below a forward-biased well diode, and
+       at slow_cold it floats between about -0.06 and 0.4 V. Closed.
    * - F4
      - M1's square law adds its own tail, read as a zero that is too high.
      - risks code_error
@@ -169,7 +174,10 @@ where it stands. "Open" rows are on signoff/pending.
      - Pole and zero do not track where R_in and R_eq meet parts that are
        not rhigh, so a temperature excursion moves the flatness.
      - risks flatness on silicon
-     - None in the circuit: the excursion bench shows the effect small.
+     - None in the circuit. The excursion bench ran both searches at the
+       corner's own temperature until the changes of R10 to R19 were made
+       (doc/failures.rst, "Bench checks that checked nothing"); it now runs
+       them at -40 and 105 C and shows 0.53 dB at worst at tt.
      - excursion.flatness_cross_db at tt, both diodes (row
        temperature_excursion).
    * - R5
@@ -185,8 +193,8 @@ where it stands. "Open" rows are on signoff/pending.
      - N2 sits above the buffer's input range at slow_cold because it is a
        small difference of two bias-tracking currents.
      - blocks thd at slow_cold
-     - The level servo (xschem/level.sch) holds N2 at 3/4 of VDDA by
-       trimming part of the equalizer's bleed.
+     - The level servo (xschem/level.sch) holds N2 by trimming part of the
+       equalizer's bleed, now at VDDA - VREF/2 (R15).
      - thd.thd_db at every corner, receiver.n2_headroom_v (row
        n2_headroom), level_loop.phase_margin_deg (row level_stability).
    * - R7
@@ -210,9 +218,93 @@ where it stands. "Open" rows are on signoff/pending.
      - R_z raised to 75 kOhm, tail and C_c halved.
      - step_loop.phase_margin_deg at every corner (row
        step_source_stability).
+   * - R10
+     - Average light moves every level after IN: 2 uA adds 0.9 dB, 5 uA
+       gives 2.6 dB of flatness and 10 uA stops the channel.
+     - limits the IP to a few uA of light
+     - A DC-restore loop at IN, which comes with the next piece of work.
+     - Not covered yet. The rows with 2 uA of light (sink_light,
+       flatness_light) stay.
+   * - R11
+     - At 1.08 V and 105 C N2 has no level that suits both M4 and the
+       buffer, and the sink has no room under SRC.
+     - blocks thd inside the specified range
+     - The cascode M4 is removed, the buffer's input pair is folded into
+       PMOS sources and reaches VDDA - 0.1 V, N2 sits at VDDA - VREF/2, the
+       equalizer and the buffer take a V_GS/R bias and the sink is wider.
+     - Rows thd_hot_low_supply, pair_hot_low_supply, output_hot_low_supply,
+       eq_hot_low_supply, sink_hot_low_supply,
+       sink_resistance_hot_low_supply and flatness_hot_low_supply (THD
+       bench at fast_hot and slow_cold taken to 1.08 V and 105 C), and
+       ``make crossings``.
+   * - R12
+     - With the 0.52 pF diode one code's tail is 0.48 of the decision row
+       at slow_cold, and the step could not grow.
+     - risks code_error on silicon
+     - A 1.3 times larger step, late holds averaging over 25 ns and a
+       preamplifier with half its noise after auto-zero. The early hold
+       stays at 15 ns (doc/failures.rst, "Early holds nearer their edge").
+     - decision_snr at every corner, ``make crossings`` and
+       ``make decision-yield``.
+   * - R13
+     - The calibrated code sits one code below the flattest one in most of
+       the diode scan, so noise or mismatch can add a second code.
+     - risks code_error on silicon
+     - Taken from the diode scan's mean signed code error.
+     - ``make diode-scan`` (doc/diode_scan.rst), mean signed code error.
+   * - R14
+     - CI took up to 195 CPU-minutes, above what two cores give in
+       CI's 120 minutes.
+     - risks CI's time limit
+     - The comparator bench finds the offset by a successive
+       approximation of five trials after two warm-up trials instead of a
+       16-trial ramp (about 57 s a sample against 131 s), and every new
+       level row sits on the THD bench, which already had the sweep.
+     - CI CPU time printed by .ci/run.
+   * - R15
+     - A servo target at a fixed margin above M4's need puts N2 70 mV below
+       VDDA at fast_hot and pushes the trim into triode.
+     - would block n2_headroom
+     - M4 is gone and N2 sits at VDDA - VREF/2, mid-window between M3's need
+       and the buffer's output PMOS, with the trim saturated.
+     - Rows eq_headroom, output_headroom and n2_headroom at every corner,
+       the hot low-supply rows, and the trim's margin in the exploration
+       runs of doc/failures.rst.
+   * - R16
+     - A wide-swing cascode bias alone leaves the sink and its cascode
+       40 mV short at the bottom of the signal at 1.08 V and 105 C.
+     - would block the sink margin
+     - The V_DSAT sum came down through the V_GS/R bias and a sink of
+       1280/4 um, and MCD splits the rest.
+     - Rows sink_hot_low_supply and thd_hot_low_supply in the dark. With
+       light it comes with the DC-restore loop.
+   * - R17
+     - The step can grow only about 1.3 times before the sink's cascode
+       loses its margin at the bottom of the step.
+     - would leave decision_snr missed
+     - The step is 1.3 times larger, and fast_hot's decisions were checked
+       with the decide bench and then with the full calibration.
+     - decision_snr and code_error at every corner, ``make crossings``.
+   * - R18
+     - 20 uA of light adds shot noise that takes the decision below its
+       margin, and a slow restore loop leaves the light at IN when
+       calibration starts.
+     - would make calibration under light fail
+     - Calibration under light and the restore loop come with the next
+       piece of work.
+     - Not covered yet.
+   * - R19
+     - Levels at the calibrated code at the crossings need a calibration
+       transient each.
+     - would break the CI budget
+     - The hot low-supply rows take the levels at the sweep's flattest code
+       from .op and .ac on the THD bench; the calibration at the crossings
+       stays in ``make crossings``.
+     - CPU time printed by .ci/run.
 
 The design moved away from the plan in these places, each for a reason
-recorded in doc/failures.rst: the equalizer has a cascode M4 with the bleed
-at its source, the sink is cascoded, the bank spans 1.2 to 8.5 pF with
-r = 1.065, a level servo holds N2, and the sequencer holds the search result
-without adding a code.
+recorded in doc/failures.rst: the equalizer has no cascode and its bleed and
+trim sit at N2, a V_GS/R reference biases the equalizer and the buffer, the
+sink is cascoded, the bank spans 1.2 to 8.5 pF with r = 1.065, a level servo
+holds N2 at VDDA - VREF/2, and the sequencer holds the search result without
+adding a code.
