@@ -6,6 +6,8 @@
 # A RUNS item is BENCH or BENCH:PARAMETER=VALUE. The table is written even when
 # figures are missing, and the exit status is then 1.
 
+source [file join [file dirname [info script]] measure.tcl]
+
 proc slurp {path} {
     set handle [open $path]
     set text [read $handle]
@@ -152,13 +154,24 @@ if {$mode eq "crossings"} {
     set title "Calibration over a diode scan"
     set intro "Each figure as the run printed it at $corner, one row for each value of $parameter, with lna, eq and ceq_bank simulated from their extracted layouts and the other blocks from their schematics."
     set rows {}
+    set codes {}
+    set bests {}
     foreach value $values {
         lassign [read_run [find_run $out $bench $corner $parameter $value 0]] figures reason
         set row [list $value]
         foreach name $names { lappend row [cell $figures $name $reason] }
         lappend rows $row
+        if {[dict exists $figures code] && [dict exists $figures best_code]} {
+            lappend codes [dict get $figures code]
+            lappend bests [dict get $figures best_code]
+        }
     }
     append body [table $bench [linsert $names 0 $parameter] $rows]
+    # A run with no value leaves the mean out, and the table's notes say why
+    if {[llength $codes]} {
+        set mean [measure::mean_signed_error $codes $bests]
+        append body "Mean signed code error (calibrated less flattest) over the [llength $codes] points\nwith both codes: [format %+.2f $mean] LSB.\n\n"
+    }
 } else {
     error "usage: figure_table.tcl crossings|mismatch|scan COMMAND OUT ..."
 }

@@ -5,7 +5,7 @@ package provide measure 1.0
 namespace eval measure {
     namespace export read_columns gain_db_at flatness_db bandwidth thd_db \
         integrate_noise referred_noise crossing cal_time settle_time phase_margin best_code offset \
-        code_shares worst_case
+        code_shares worst_case mean_signed_error
 }
 
 # Input checks
@@ -558,6 +558,21 @@ proc measure::best_code {values} {
         incr index
     }
     return $best
+}
+
+# Mean of the calibrated code less the flattest code over a set of runs, in LSB
+proc measure::mean_signed_error {codes bests} {
+    set codes [numbers codes $codes]
+    set bests [numbers bests $bests]
+    same_length codes $codes bests $bests
+    set sum 0.0
+    foreach code $codes best $bests {
+        if {$code != round($code) || $best != round($best)} {
+            error "codes must be whole numbers: $code, $best"
+        }
+        set sum [expr {$sum + $code - $best}]
+    }
+    return [expr {$sum / [llength $codes]}]
 }
 
 # Codes of the coarse pass: every fourth code and both ends of the bank

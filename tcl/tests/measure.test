@@ -457,6 +457,36 @@ test phase_margin-1.4 {phase list too short} -body {
     measure::phase_margin {1e3 1e4 1e5} {10 1 0.1} {0 -90}
 } -returnCodes error -match glob -result {*differ in length*}
 
+# mean_signed_error
+
+test mean_signed_error-1.1 {below and above the flattest code} -body {
+    near [measure::mean_signed_error {3 5 27 26} {4 5 27 27}] -0.5 1e-12
+} -result ok
+
+test mean_signed_error-1.2 {one code above, sign kept} -body {
+    near [measure::mean_signed_error {8 30} {7 29}] 1.0 1e-12
+} -result ok
+
+test mean_signed_error-1.3 {codes and flattest codes swapped give the opposite sign} -body {
+    near [measure::mean_signed_error {4 5 27 27} {3 5 27 26}] 0.5 1e-12
+} -result ok
+
+test mean_signed_error-1.4 {lists of unequal length} -body {
+    measure::mean_signed_error {3 4} {3}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test mean_signed_error-1.5 {garbled code} -body {
+    measure::mean_signed_error {3 x} {3 4}
+} -returnCodes error -match glob -result {*bad value*}
+
+test mean_signed_error-1.6 {empty input} -body {
+    measure::mean_signed_error {} {}
+} -returnCodes error -match glob -result {*at least 1 needed*}
+
+test mean_signed_error-1.7 {a code that is not a whole number} -body {
+    measure::mean_signed_error {3.5} {3}
+} -returnCodes error -match glob -result {*whole numbers*}
+
 # best_code
 
 test best_code-1.1 {minimum in the middle} -body {
