@@ -58,14 +58,14 @@ C {lab_pin.sym} 280 300 0 0 {name=l29 lab=OA}
 C {lab_pin.sym} 320 330 0 1 {name=l30 lab=GATE}
 C {lab_pin.sym} 320 270 0 1 {name=l31 lab=VDDA}
 C {lab_pin.sym} 320 300 0 1 {name=l32 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MP0 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reference leg, 2 uA into R_ref} 640 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MP0 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference leg, 3.6 uA into R_ref} 640 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 300 0 0 {name=l33 lab=GATE}
 C {lab_pin.sym} 620 330 0 1 {name=l34 lab=FB}
 C {lab_pin.sym} 620 270 0 1 {name=l35 lab=VDDA}
 C {lab_pin.sym} 620 300 0 1 {name=l36 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MP1 l=2u w=2.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.3x MP0, about 2.3 uA of step, as much as the sink cascode keeps its margin for at the bottom of the step} 940 340 0 0 0.2 0.2 {}
+T {0.65x MP0, about 2.3 uA of step at tt, as much as the sink cascode keeps its margin for at the bottom of the step} 940 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 300 0 0 {name=l37 lab=GATE}
 C {lab_pin.sym} 920 330 0 1 {name=l38 lab=COPY}
 C {lab_pin.sym} 920 270 0 1 {name=l39 lab=VDDA}
@@ -93,8 +93,8 @@ C {lab_pin.sym} 2080 300 0 0 {name=l53 lab=CALT}
 C {lab_pin.sym} 2120 330 0 1 {name=l54 lab=GATE}
 C {lab_pin.sym} 2120 270 0 1 {name=l55 lab=VDDA}
 C {lab_pin.sym} 2120 300 0 1 {name=l56 lab=VDDA}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=Rref w=0.5e-6 l=101.4e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {R_ref 330 kOhm (1.8 uA), rhigh so I_step R_in is a ratio times VREF} 40 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 600 0 0 {name=Rref w=0.5e-6 l=322.5e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {R_ref 165 kOhm of rppd, short enough that its own capacitance stays out of the loop, nearly flat in temperature, so the step at IN follows R_in and is about 15 % larger at -40 C, where the small diode's tail is smallest, and 18 % smaller at 105 C, where the sink has least room} 40 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 570 0 0 {name=l57 lab=FB}
 C {lab_pin.sym} 0 630 0 0 {name=l58 lab=VSSA}
 C {sg13g2_pr/cap_cmim.sym} 300 600 0 0 {name=CC model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
@@ -102,7 +102,7 @@ T {Miller, 0.5 pF} 340 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 570 0 0 {name=l59 lab=GATE}
 C {lab_pin.sym} 300 630 0 0 {name=l60 lab=CZ}
 C {sg13g2_pr/rhigh.sym} 600 600 0 0 {name=RZ w=0.5e-6 l=23e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {75 kOhm, about 1/gm of MP0 where rhigh is lowest (fast_hot) and above it elsewhere, so the Miller zero stays far out or in the left half plane} 640 640 0 0 0.2 0.2 {}
+T {75 kOhm, above 1/gm of MP0 at every corner, so the Miller zero stays in the left half plane} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=l93 lab=CZ}
 C {lab_pin.sym} 600 630 0 0 {name=l94 lab=FB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
