@@ -77,12 +77,12 @@ set tail [expr {abs([value $output held_$neighbour] - [value $output held_$code]
 
 # Estimate from .noise of P - M for bits 1 and 0: two trials 11 cycles apart, each with its four
 # holds weighted as JOIN shares them. An early hold is a first-order RC of about 6 ns ending 15 ns
-# after its edge, a late one an RC of about 25 ns ending 200 ns after it. Noise common to holds
+# after its edge, a late one an RC of about 12 ns ending 200 ns after it. Noise common to holds
 # close in time cancels here as in the circuit. To that come kT/C of the eight 1 pF holds and
 # the auto-zeroed preamplifier, whose own .noise at the corner is sampled twice.
 set hold_tau 6e-9
 set early_end 15e-9
-set late_tau 25e-9
+set late_tau 12e-9
 set holds {}
 foreach start [list 0 [expr {11 * $period}]] {
     set fall [expr {$start + 5 * $period}]

@@ -161,7 +161,7 @@ module rx_model import rx_params::*; #(
   // for the first 5 ns, then OUT is averaged for 10 ns and held. A late hold averages through a
   // slower RC, because it tracks for 150 ns.
   localparam real HOLD_TAU_NS = 6.0;
-  localparam real LATE_TAU_NS = 25.0;
+  localparam real LATE_TAU_NS = 12.0;
   localparam real EARLY_START_NS = 5.0;
   localparam real EARLY_END_NS = 15.0;
 
