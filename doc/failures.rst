@@ -1051,9 +1051,22 @@ how fast the channel settles, which differs between corners, so it shifts
 the null by a different number of codes at each. With the cascode gone the
 channel settles more slowly than when attempt 1 was run. At 15 ns the same
 channel and step calibrate every corner within one code, so the early holds
-stay at 15 ns. The late holds now average through about 25 ns instead of
-6 ns, because they track for 150 ns, which takes the channel's share of the
-decision noise from about 90 to 74 uV at slow_cold with the 0.52 pF diode.
+stay at 15 ns.
+
+Two other changes to the decision were tried and one was taken back. Late
+holds averaging through about 25 ns instead of 6 ns took the channel's share
+of the decision noise from about 90 to 74 uV at slow_cold with the 0.52 pF
+diode, but the 2.0 pF diode there calibrated to code 24 against 26, because a
+slower late hold samples earlier in the tail. They now average through about
+12 ns (79 uV). Switches that cleared P and M to OUT while LF was high, so that
+the preamplifier's input kept nothing of the last trial, left their charge on
+P and M when they opened: the comparator bench gave up to 230 uV of offset at
+slow_cold under mismatch, and the switches were taken out. The step
+reference R_ref is now rppd instead of rhigh. The step at IN then follows R_in
+over temperature, about 15 % larger at -40 C, where the small diode's tail is
+smallest, and 18 % smaller at 105 C, where the sink has least room. A 330 kOhm
+rppd needs 645 um at 0.5 um, whose capacitance left the step source's loop
+39 degrees at fast_hot, so R_ref is 165 kOhm with MP0 doubled (89 degrees).
 
 Bench checks that checked nothing
 ---------------------------------
