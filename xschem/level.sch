@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {level servo: a slow OTA integrator holds N2 at VDDA - VREF/2 (N2 and VREF summed 2:1 against VDDA/2) by trimming the equalizer's bleed, fast while RST_N is low, frozen while CAL_ON is high} -200 -400 0 0 0.3 0.3 {}
+T {level servo: a slow OTA integrator holds N2 at VDDA - 0.6 VREF (N2, VREF and VDDA summed against 0.55 VDDA) by trimming the equalizer's bleed, fast while RST_N is low, frozen while CAL_ON is high} -200 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=N2}
 C {opin.sym} -100 -300 0 0 {name=p2 lab=VTRIM}
 C {ipin.sym} -200 -260 0 0 {name=p3 lab=IB}
@@ -126,19 +126,19 @@ T {20 pF integrator, referred to VDDA like the trim gate} 640 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 570 0 0 {name=la49 lab=VDDA}
 C {lab_pin.sym} 600 630 0 0 {name=la50 lab=VTRIM}
 C {sg13g2_pr/rhigh.sym} 900 600 0 0 {name=RN1 w=0.5e-6 l=60e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {N2 arm, 60 um: NH = (2 N2 + VREF + 0.44 VDDA) / 4.44 against VT = 0.55 VDDA, so N2 settles at VDDA - VREF/2, in the middle of the window between M3 and the buffer's output PMOS} 940 640 0 0 0.2 0.2 {}
+T {N2 arm, 60 um: NH = (2 N2 + 1.2 VREF + 0.69 VDDA) / 4.89 against VT = 0.55 VDDA, so N2 settles at VDDA - 0.6 VREF, inside the window between M3 and the buffer's output PMOS and low enough for the sampler's switches at fast_hot} 940 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 570 0 0 {name=la51 lab=N2}
 C {lab_pin.sym} 900 630 0 0 {name=la52 lab=NH}
 C {sg13g2_pr/rhigh.sym} 1200 600 0 0 {name=RN2 w=0.5e-6 l=120e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
 T {ground arm, 120 um} 1240 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 0 {name=la53 lab=NH}
 C {lab_pin.sym} 1200 630 0 0 {name=la54 lab=VSSA}
-C {sg13g2_pr/rhigh.sym} 1500 600 0 0 {name=RN3 w=0.5e-6 l=120e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {VREF arm, 120 um, draws under 0.3 uA from VREF} 1540 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1500 600 0 0 {name=RN3 w=0.5e-6 l=100e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {VREF arm, 100 um, draws under 0.3 uA from VREF} 1540 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 570 0 0 {name=lv1 lab=NH}
 C {lab_pin.sym} 1500 630 0 0 {name=lv2 lab=VREF}
-C {sg13g2_pr/rhigh.sym} 1800 600 0 0 {name=RN4 w=0.5e-6 l=270e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
-T {VDDA arm, 270 um, lifts NH to 0.55 VDDA, where the NMOS pair keeps its tail source and its output side saturated} 1840 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 600 0 0 {name=RN4 w=0.5e-6 l=174e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {VDDA arm, 174 um, lifts NH to 0.55 VDDA, where the NMOS pair keeps its tail source and its output side saturated} 1840 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 570 0 0 {name=lv3 lab=VDDA}
 C {lab_pin.sym} 1800 630 0 0 {name=lv4 lab=NH}
 C {sg13g2_pr/rhigh.sym} 0 900 0 0 {name=RV1 w=0.5e-6 l=18e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
