@@ -319,7 +319,7 @@ set msw_x 131.5
 set mpb_x 136.21
 mos MPT sg13_lv_pmos $mpt_x $w5_y 5 1 48 top
 rect metal1 10.0 [expr {$gate_line - 0.08}] 30.0 [expr {$gate_line + 0.08}]
-mos MPBL sg13_lv_pmos $mpbl_x $w4_y 4 1 35 top
+mos MPBL sg13_lv_pmos $mpbl_x $w4_y 4 1 29 top
 mos MPC sg13_lv_pmos $mpc_x $w4_y 4 1 4 top
 mos MSW sg13_lv_pmos $msw_x $w2_y 2 0.13 1 top
 mos MPB sg13_lv_pmos $mpb_x $w4_y 4 1 4 top
@@ -327,8 +327,8 @@ mos MPB sg13_lv_pmos $mpb_x $w4_y 4 1 4 top
 # N2 bus over the MPT and MPBL drains
 # N2 stays on narrow Metal3, because with R_L2 it sets a pole of the channel.
 tap_strips 2 $mpt_x 1 48 1 $n2_bus
-tap_strips 2 $mpbl_x 1 35 1 $n2_bus
-rect metal3 [expr {[strip $mpt_x 1 48 1] - 0.2}] [expr {$n2_bus - 0.25}] [expr {[strip $mpbl_x 1 35 35] + 0.2}] [expr {$n2_bus + 0.25}]
+tap_strips 2 $mpbl_x 1 29 1 $n2_bus
+rect metal3 [expr {[strip $mpt_x 1 48 1] - 0.2}] [expr {$n2_bus - 0.25}] [expr {[strip $mpbl_x 1 29 29] + 0.2}] [expr {$n2_bus + 0.25}]
 
 # TS: MPT sources to R_T
 set ts_y 80.9
@@ -341,7 +341,7 @@ via 2 $rt_x [expr {$rt_y + 3.98}]
 rect metal3 [expr {$rt_x - 0.2}] [expr {$ts_y - 0.2}] [expr {$rt_x + 0.2}] [expr {$rt_y + 3.98}]
 
 # PMOS sources to VDDA
-strips_to_rail $mpbl_x 1 35 0 $vdd_y [expr {[strip_bottom $w4_y 4] + 0.1}]
+strips_to_rail $mpbl_x 1 29 0 $vdd_y [expr {[strip_bottom $w4_y 4] + 0.1}]
 strips_to_rail $mpc_x 1 4 0 $vdd_y [expr {[strip_bottom $w4_y 4] + 0.1}]
 strips_to_rail $mpb_x 1 4 1 $vdd_y [expr {[strip_bottom $w4_y 4] + 0.1}]
 
@@ -354,7 +354,7 @@ rect via3 [expr {$vcs_x - 0.1}] [expr {$vcs_join - 0.1}] [expr {$vcs_x + 0.1}] [
 
 # VPB gate line from MPBL to MPC, over to C_PB on Metal2, and to MSW's drain and R_PB
 set vpb_x 130.2
-rect metal1 [strip $mpbl_x 1 35 0] [expr {$gate_line - 0.08}] [expr {$vpb_x + 0.2}] [expr {$gate_line + 0.3}]
+rect metal1 74.3 [expr {$gate_line - 0.08}] [expr {$vpb_x + 0.2}] [expr {$gate_line + 0.3}]
 set vpb_cap_y [expr {$gate_line + 0.9}]
 rect metal1 74.3 [expr {$gate_line - 0.08}] 74.9 [expr {$vpb_cap_y + 0.2}]
 rect via1 74.5 [expr {$vpb_cap_y - 0.1}] 74.7 [expr {$vpb_cap_y + 0.1}]
