@@ -25,9 +25,9 @@ C_eq = R_in C_T / R_eq. The class-AB buffer follows at unity gain.
 The first circuit had a cascode M4 above M3 with its gate on VDDA. At 1.08 V
 and 105 C that stack did not fit: M4 wanted N2 above about 0.86 V and the
 buffer's input below about 0.81 V, and the sink had no room under SRC. The
-cascode is gone, and the level servo now holds N2 0.3 V below VDDA at every
+cascode is gone, and the level servo now holds N2 0.36 V below VDDA at every
 corner. M3 then keeps 100 to 250 mV above its saturation voltage, the bleed
-and the trim have 0.3 V, and the buffer's output PMOS has as much. The price
+and the trim have 0.36 V, and the buffer's output PMOS has as much. The price
 is N2's capacitance against R_L2, which sets the channel's bandwidth near
 97 MHz with the 2.0 pF diode (80 MHz required).
 
@@ -68,15 +68,19 @@ Level servo
 
 N2 is set by the small difference between M3's current and the equalizer's
 bleed, and a few per cent of either moves it across the buffer's range. The
-level servo (xschem/level.sch) holds N2 at VDDA - VREF/2. Its NMOS pair in weak
+level servo (xschem/level.sch) holds N2 at VDDA - 0.6 VREF. Its NMOS pair in weak
 inversion compares NH, which a divider takes from N2, VREF and VDDA as
-(2 N2 + VREF + 0.44 VDDA) / 4.44, with VT = 0.55 VDDA from a second divider,
-so that the two are equal when N2 = VDDA - VREF/2. The difference is
+(2 N2 + 1.2 VREF + 0.69 VDDA) / 4.89, with VT = 0.55 VDDA from a second divider,
+so that the two are equal when N2 = VDDA - 0.6 VREF. The difference is
 integrated on 20 pF, and the output drives MPT, a trim PMOS beside the fixed
 bleed MPBL at N2. We chose a fixed drop below VDDA because every limit on N2
 at the top is referred to VDDA (the buffer's output PMOS and the bleeds), while
 M3 needs N2 only a V_DSAT above SRC, which sits well below at every corner.
-VREF gives that drop without a temperature coefficient of its own.
+VREF gives that drop without a temperature coefficient of its own. The drop
+is 0.36 V rather than the window's middle (about 0.3 V), because the
+sampler's switches see OUT at the same level: at fast_hot the comparator's
+offset under mismatch grew from 150 to above 170 uV as OUT rose towards
+VDDA - 0.3 V (comparator bench).
 
 The servo's tail is about 0.1 to 0.2 uA, which puts its loop crossover
 between 2 and 8 kHz (level_loop bench), far below the 200 kHz edge of the
@@ -86,7 +90,7 @@ power-up time, and while CAL_ON is high a transmission gate holds its
 output, so it cannot answer the calibration step. The 0.5/8 um load keeps the
 mirror's diode above 4 kT/q at 105 C, which removed the 30 mV offset that a
 2/2 um load had there. N2 settles within 9 mV of its target at the corners
-and crossings (.op, doc/failures.rst, "Level servo at VDDA - VREF/2").
+and crossings (.op, doc/failures.rst, "Level servo at a fixed drop from VDDA").
 
 C_eq bank
 ---------

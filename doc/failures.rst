@@ -996,7 +996,7 @@ no choice of M4 or of N2's target fits: a narrower M4 gives it room at hot
 but takes M3 into triode at cold, where it was already 18 mV short.
 
 The equalizer now has no cascode. M3's drain, the fixed bleed and the level
-trim meet at N2, and the servo holds N2 at VDDA - VREF/2, 0.3 V below the
+trim meet at N2, and the servo holds N2 at VDDA - 0.6 VREF, 0.36 V below the
 supply at every corner. The window there runs from SRC + V_DSAT3 to VDDA -
 V_DSAT of the buffer's output PMOS, and M3 keeps 100 to 250 mV. The
 equalizer and the buffer take their bias from a new V_GS/R loop in the bias
@@ -1017,8 +1017,8 @@ bandwidth fell from about 140 to about 97 MHz with the 2.0 pF diode, against
 the 80 MHz row, and the flatness at the calibrated code rose by about
 0.05 dB.
 
-Level servo at VDDA - VREF/2
-----------------------------
+Level servo at a fixed drop from VDDA
+-------------------------------------
 
 The first servo for the new target kept the PMOS pair and summed N2 and VREF
 on a divider against VDDA/2. The wider trim needs its gate near 0.9 V at
@@ -1036,6 +1036,17 @@ earlier failure, so two 2/2 um devices join the mirror through switches
 while RST_N is low. With the narrow pair, .op at slow_cold once found a
 state with the trim fully on and N2 at 0.25 V; a wider pair (16/1 um) lowers
 the tail in reset and the state has not been seen since.
+
+The target was first VDDA - VREF/2, 0.3 V below the supply and about the
+middle of N2's window. The comparator bench, whose sampler and preamplifier
+sit at OUT's level, then missed its offset row at fast_hot under mismatch
+(170 uV with P and M shorted before JOIN, see the next sections), and the
+offset fell as the level came down (150 uV at VDDA - 0.36 V, none printed at
+VDDA - 0.24 V). The target is now VDDA - 0.6 VREF. With N2 60 mV lower R_L2
+carries 40 to 50 uA more, so the trim ran out of current at slow_cold and the
+loop there had no gain (level_loop printed -10 dB at 1 Hz); the fixed bleed
+MPBL is 116 um instead of 140 um, and the loop keeps 16 to 18 dB at DC and
+98 degrees at every corner.
 
 Early holds nearer their edge
 -----------------------------

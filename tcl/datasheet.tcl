@@ -669,7 +669,7 @@ proc description {} {
         "and the sequencer (cal\\_seq) finds the code by itself after reset." \
         "With the input dark it switches a current step into IN, compares the tail of OUT after the rising and the falling edge," \
         "and runs a 5-bit successive approximation on the sign of that tail." \
-        "A slow level servo holds the equalizer's output N2 at VDDA - VREF/2, 0.3 V below the supply, where the equalizer, its bleed and the class-AB buffer all keep their saturation."]
+        "A slow level servo holds the equalizer's output N2 at VDDA - 0.6 VREF, 0.36 V below the supply, where the equalizer, its bleed and the class-AB buffer all keep their saturation."]
     append text [paragraph \
         "The channel is characterised with a 0.52 pF and a 2.0 pF diode." \
         "It is DC-coupled, and calibration assumes a dark or constant optical input." \
@@ -722,8 +722,8 @@ proc ports {} {
     set renames {join_caps JOIN}
     set external {
         IN {analog in} {photodiode anode, with the cathode at VDDA}
-        OUT {analog out} {to the ADC and slicer (2 pF), at about VDDA - 0.3 V}
-        VREF {analog in} {0.6 V reference, sets the calibration step current and, as VREF/2, the drop from VDDA to N2 and OUT}
+        OUT {analog out} {to the ADC and slicer (2 pF), at about VDDA - 0.36 V}
+        VREF {analog in} {0.6 V reference, sets the calibration step current and, as 0.6 VREF, the drop from VDDA to N2 and OUT}
         RST_N in {low holds reset and lets the bias filters and the level servo settle fast, and its release starts calibration}
         CLK in {CLOCK MHz, 50 % duty}
         CAL_EN in {1 calibrates after reset, 0 takes the code from CODE_IN}

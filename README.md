@@ -6,7 +6,7 @@ voltage for the on-chip ADC and slicer comes out at about 80 dBOhm and 80 MHz in
 high-impedance input stage integrates the photocurrent on the diode's capacitance, and an
 equalizer puts a zero on that pole. Because the pole moves with process and with the diode fitted,
 the zero's capacitor is a 5-bit bank, and the block finds its code by itself after reset. A slow
-servo holds the equalizer's output level 0.3 V below the supply (VDDA - VREF/2), where the
+servo holds the equalizer's output level 0.36 V below the supply (VDDA - 0.6 VREF), where the
 equalizer and the buffer keep their saturation from 1.08 to 1.32 V and -40 to 105 C.
 
 ```
@@ -191,8 +191,8 @@ gnuplot.
 | Port | Direction | Function |
 |---|---|---|
 | IN | analog in | photodiode anode; the cathode is at VDDA |
-| OUT | analog out | to the ADC and slicer, 2 pF, at about VDDA - VREF/2 (0.9 V at 1.2 V) |
-| VREF | analog in | 0.6 V reference, sets the calibration step and, as VREF/2, the drop from VDDA to N2 and OUT |
+| OUT | analog out | to the ADC and slicer, 2 pF, at about VDDA - 0.6 VREF (0.84 V at 1.2 V) |
+| VREF | analog in | 0.6 V reference, sets the calibration step and, as 0.6 VREF, the drop from VDDA to N2 and OUT |
 | CLK | in | 20 MHz, 50 % duty |
 | RST_N | in | low holds reset and lets the bias filters and the level servo settle fast, and its release starts calibration. Keep it low until 2 us after VDDA is in range. The release may come at any CLK phase, because the sequencer takes it through a two-flop synchronizer |
 | CAL_EN | in | 1 calibrates after reset, 0 takes the code from CODE_IN |
