@@ -1072,7 +1072,14 @@ slower late hold samples earlier in the tail. They now average through about
 12 ns (79 uV). Switches that cleared P and M to OUT while LF was high, so that
 the preamplifier's input kept nothing of the last trial, left their charge on
 P and M when they opened: the comparator bench gave up to 230 uV of offset at
-slow_cold under mismatch, and the switches were taken out. The step
+slow_cold under mismatch, and the switches were taken out. The cause they
+were meant for was real: with the larger preamplifier the 2.0 pF diode at
+slow_cold calibrated to code 24 against 26, with late holds at 5 or 12 ns and
+with an input pair of half the width alike, because the preamplifier starts
+each trial from the last decision's full output and has only 4 ns to spare in
+its 50 ns slot there. One switch between P and M, closed while LF is high,
+clears the difference and leaves the common mode alone, and with it the same
+case calibrates to 25 against 26. The step
 reference R_ref is now rppd instead of rhigh. The step at IN then follows R_in
 over temperature, about 15 % larger at -40 C, where the small diode's tail is
 smallest, and 18 % smaller at 105 C, where the sink has least room. A 330 kOhm
