@@ -1102,3 +1102,39 @@ Two bench procedures never did what they said:
   two identical sweeps. It now writes ``.temp``. At tt the flattest code of
   the 2.0 pF diode moves from 27 at -40 C to 28 at 105 C, and the worst
   cross flatness is 0.53 dB.
+
+Step source loop with a rppd reference
+--------------------------------------
+
+R_ref of 165 kOhm with MP0 doubled to 4 um kept the step source's loop at 89
+to 119 degrees at the sign-off corners, but ``make crossings`` found 47
+degrees with fast devices, wcs passives, 1.32 V and -40 C, where the loop
+crossed unity a second time near 53 MHz. A larger Miller capacitor (1 pF)
+left that crossing where it was. MP0 back at 2 um, with MP1 at 1.3 um for the
+same copy ratio of 0.65, gives 60 degrees there and 78 to 132 degrees at the
+corners, with the same 2.4 uA of step at tt (step_loop bench).
+
+Comparator offset at 1.08 V with slow devices
+---------------------------------------------
+
+With N2 and OUT at VDDA - 0.36 V the comparator bench prints 270 uV with slow
+devices, bcs passives, 1.08 V and -40 C and 250 uV with slow devices at 1.08 V
+and 105 C, without mismatch, against 30 uV at slow_cold (same devices and
+supply with wcs passives). At VDDA - 0.3 V the same crossings give 70 and
+110 uV, but fast_hot under mismatch then reaches 170 uV. The sampler's
+transmission gates are weakest where OUT sits near two thirds of a low
+supply, and the preamplifier's input stage follows OUT. Attempts, each with
+the comparator bench at those crossings (``signoff sim bench/crossings.toml
+comparator``):
+
+1. The preamplifier's PMOS bleeds twice as wide with their reference (they
+   ran 10 to 40 mV inside triode at 1.08 V): 270 and 250 uV, unchanged.
+2. OUT at VDDA - 0.33 V: 130 and 170 uV.
+3. OUT at VDDA - 0.3 V: 70 and 110 uV, and fast_hot under mismatch 170 uV,
+   which misses the sign-off row instead.
+
+The sign-off corners hold (150 uV at worst, fast_hot under mismatch), and at
+both crossings the receiver calibrates within one code of the flattest code
+(``make crossings``). The case stays listed in signoff/pending. Its mend is
+in the sampler: switches that keep their resistance at two thirds of a
+1.08 V supply, or holds large enough that their charge matters less.
