@@ -226,16 +226,22 @@ at tt is 250 MHz.
 Calibration
 -----------
 
-With the input dark, the step source (VREF across a 330 kOhm rhigh, copied by
-a PMOS mirror) switches 1.8 uA into IN. When the zero sits above the input pole,
-OUT keeps rising after the step, so the tail says which way the code must
-move. The sampler holds OUT on four 1 pF capacitors: early and late after the
-step rises, and after it falls. The early holds time themselves from the
+With the input dark, the step source (VREF across a 165 kOhm rppd, copied by
+a PMOS mirror at 0.65) switches about 2.4 uA into IN at tt. R_ref is rppd, so
+the step at IN follows R_in over temperature: it is about 15 % larger at
+-40 C, where the small diode's tail is smallest, and 18 % smaller at 105 C,
+where the sink has least room below SRC. When the zero sits above the input
+pole, OUT keeps rising after the step, so the tail says which way the code
+must move. The sampler holds OUT on four 1 pF capacitors: early and late after
+the step rises, and after it falls. The early holds time themselves from the
 control's edge. The averaging resistor is bypassed for the first 5 ns, then
-OUT is averaged for about 10 ns and held. JOIN shares charge between
-late-rise and early-fall on one side and early-rise and late-fall on the
-other, which doubles the linear tail and cancels even-order tails. The
-auto-zeroed preamplifier and the StrongARM latch then decide.
+OUT is averaged for about 10 ns and held. A late hold tracks OUT for 150 ns
+through an RC of about 12 ns. JOIN shares charge between late-rise and
+early-fall on one side and early-rise and late-fall on the other, which
+doubles the linear tail and cancels even-order tails. The auto-zeroed
+preamplifier and the StrongARM latch then decide. While LF is high a switch
+shorts P to M, so the preamplifier starts every trial from zero rather than
+from the last decision.
 
 The sequencer (rtl/cal_seq.sv) runs a 5-bit successive approximation, with
 one trial for bits 4 to 2 and two trials, on separate capacitor sets, for bits 1
@@ -357,8 +363,8 @@ Decision noise
 ngspice transients are noiseless, so the noise at the decision is an estimate
 from .noise, made by the receiver bench at the calibrated code. OUT's noise
 spectrum is weighted with the holds of bits 1 and 0: four holds a trial, each a
-first-order RC of about 6 ns ending 15 ns (early) or 200 ns (late) after its
-edge, shared by JOIN with weights of 1/4, over two trials 11 cycles apart.
+first-order RC of about 6 ns ending 15 ns after its edge (early) or of about
+12 ns ending 200 ns after it (late), shared by JOIN with weights of 1/4, over two trials 11 cycles apart.
 Noise that is common to holds close in time cancels in that sum, as it does in
 the circuit, so most of OUT's low-frequency noise drops out. To that come kT/C
 of the eight 1 pF holds and the preamplifier's own noise, counted twice because
