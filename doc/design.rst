@@ -649,9 +649,11 @@ leave the drawn blocks.
 Noise
 -----
 
-Per-device shares of the input-referred noise from 1 to 80 MHz, .noise on the
-schematic at fast_hot (105 C) with the 2.0 pF diode at code 29. The total is
-28.5 nA against the 40 nA row and the 25 nA stretch row.
+Per-device shares of the input-referred noise from 1 to 80 MHz, .noise at
+fast_hot (105 C) with the 2.0 pF diode at code 29, lna, eq and ceq_bank
+extracted (``noise v(out) vlight lin 400 1meg 80meg 1`` and ngspice's
+per-device totals). The total is 26.0 nA against the 40 nA row and the
+25 nA stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -661,31 +663,28 @@ schematic at fast_hot (105 C) with the 2.0 pF diode at code 29. The total is
    * - R_in
      - 13.1 nA
    * - input stage bleed MPBL
-     - 10.3 nA
-   * - sink MSK
-     - 8.5 nA
-   * - R_s
-     - 8.0 nA
+     - 10.1 nA
+   * - R_s (ten units)
+     - 7.9 nA
    * - M1
      - 7.4 nA
+   * - sink MSK
+     - 6.5 nA
    * - equalizer bleed MPBL
-     - 7.3 nA
-   * - sink gate filter RSK
-     - 5.7 nA
+     - 5.8 nA
    * - R_L1
-     - 5.5 nA
+     - 5.4 nA
    * - input stage cascode bias MPC
-     - 5.0 nA
-   * - buffer bias MPB
-     - 4.6 nA
+     - 4.7 nA
+   * - buffer sources MS1 and MS2
+     - 4.7 and 4.1 nA
    * - R_L2
-     - 4.0 nA
+     - 3.7 nA
    * - level trim MPT
-     - 3.6 nA
+     - 3.3 nA
 
-R_in and M1 set a floor of 15.1 nA. Against the first circuit the sink's
-gate filter fell from 8.6 to 5.7 nA with 6 pF in place of 2 pF, and the
-equalizer's bleed from 9.2 to 7.3 nA now that part of its current comes from
-the degenerated trim. The input stage's bleed is the largest share left. It
-could be degenerated, but the 0.3 V that would take is the headroom of D1 at
-slow_cold, so the stretch row stays open.
+R_in and M1 set a floor of 15.1 nA. The sink's share fell from 8.5 to 6.5 nA
+with the V_GS/R bias, which takes less current at 105 C, and the buffer's bias
+noise now cancels between its two fold nodes. The input stage's bleed is the
+largest share left. It could be degenerated, but the 0.3 V that would take is
+the headroom of D1 at slow_cold, so the stretch row stays open.
