@@ -109,8 +109,10 @@ Output buffer
 -------------
 
 The buffer (xschem/buffer.sch) follows N2 at unity gain into OUT, which drives
-the 2 pF ADC and the calibration sampler. It is sized for N2 at VDDA - 0.3 V,
-with an input range that reaches VDDA - 0.1 V at every corner. The NMOS pair
+the 2 pF ADC and the calibration sampler. It was sized for N2 at VDDA - 0.3 V,
+with an input range that reaches VDDA - 0.1 V at every corner, and the channel
+now holds N2 at VDDA - 0.36 V, which leaves the output PMOS about 60 mV more
+than the table below gives. The NMOS pair
 M1/M2 (40/0.2 um, 100 uA each) therefore works into two fold nodes, F1 and F2,
 that sit only about one saturation voltage below VDDA. The PMOS sources MS1
 and MS2 (9 units of 20 uA) feed them, and the cascodes MC1 and MC2 (48/0.13
