@@ -37,7 +37,8 @@ reltol-check: all layout
 # Simulations at a time in the recorded runs
 RECORD_JOBS ?= 2
 
-CROSSINGS := fast_hot_low_supply slow_hot_low_supply slow_bcs_cold_low_supply fast_wcs_cold_high_supply
+CROSSINGS := fast_hot_low_supply slow_hot_low_supply slow_bcs_cold_low_supply fast_wcs_cold_high_supply \
+  fast_wcs_hot_low_supply slow_wcs_hot_low_supply
 CROSSING_BLOCKS := comparator buffer_loop bias_startup step_loop level_loop
 DIODES := cpd=5.2e-13 cpd=2e-12
 

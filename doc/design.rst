@@ -26,10 +26,15 @@ The first circuit had a cascode M4 above M3 with its gate on VDDA. At 1.08 V
 and 105 C that stack did not fit: M4 wanted N2 above about 0.86 V and the
 buffer's input below about 0.81 V, and the sink had no room under SRC. The
 cascode is gone, and the level servo now holds N2 0.36 V below VDDA at every
-corner. M3 then keeps 100 to 250 mV above its saturation voltage, the bleed
-and the trim have 0.36 V, and the buffer's output PMOS has as much. The price
-is N2's capacitance against R_L2, which sets the channel's bandwidth near
-97 MHz with the 2.0 pF diode (80 MHz required).
+corner. M3 then keeps 73 to 170 mV above its saturation voltage at the
+crossings (receiver.eq_margin_v, make crossings), the bleed and the trim have
+0.36 V, and the buffer's output PMOS has as much. The price is M3's output
+resistance, about R_L2 without the cascode: where C_eq shorts R_eq it no
+longer multiplies it, the load of N2 falls above about 10 MHz, and the
+bandwidth with the 2.0 pF diode is about 95 MHz at the sign-off corners and
+72 to 77 MHz with wcs passives at 1.08 V and 105 C, below the 80 MHz
+required (doc/failures.rst, "Bandwidth with wcs passives at 1.08 V and
+105 C").
 
 The sink MSK (1280/4 um, 21 times the reference MNB) and its cascode MSKC
 (320/1 um) share what is left below SRC. SRC falls by about 60 mV at the

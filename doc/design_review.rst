@@ -194,7 +194,7 @@ where it stands. "Open" rows are on signoff/pending.
        small difference of two bias-tracking currents.
      - blocks thd at slow_cold
      - The level servo (xschem/level.sch) holds N2 by trimming part of the
-       equalizer's bleed, now at VDDA - VREF/2 (R15).
+       equalizer's bleed, now at VDDA - 0.6 VREF, 0.36 V below VDDA (R15).
      - thd.thd_db at every corner, receiver.n2_headroom_v (row
        n2_headroom), level_loop.phase_margin_deg (row level_stability).
    * - R7
@@ -230,7 +230,7 @@ where it stands. "Open" rows are on signoff/pending.
        buffer, and the sink has no room under SRC.
      - blocks thd inside the specified range
      - The cascode M4 is removed, the buffer's input pair is folded into
-       PMOS sources and reaches VDDA - 0.1 V, N2 sits at VDDA - VREF/2, the
+       PMOS sources and reaches VDDA - 0.1 V, N2 sits at VDDA - 0.6 VREF, the
        equalizer and the buffer take a V_GS/R bias and the sink is wider.
      - Rows thd_hot_low_supply, pair_hot_low_supply, output_hot_low_supply,
        eq_hot_low_supply, sink_hot_low_supply,
@@ -241,7 +241,7 @@ where it stands. "Open" rows are on signoff/pending.
      - With the 0.52 pF diode one code's tail is 0.48 of the decision row
        at slow_cold, and the step could not grow.
      - risks code_error on silicon
-     - A 1.3 times larger step, late holds averaging over 25 ns and a
+     - A 1.3 times larger step, late holds averaging over about 12 ns and a
        preamplifier with half its noise after auto-zero. The early hold
        stays at 15 ns (doc/failures.rst, "Early holds nearer their edge").
      - decision_snr at every corner, ``make crossings`` and
@@ -265,8 +265,11 @@ where it stands. "Open" rows are on signoff/pending.
      - A servo target at a fixed margin above M4's need puts N2 70 mV below
        VDDA at fast_hot and pushes the trim into triode.
      - would block n2_headroom
-     - M4 is gone and N2 sits at VDDA - VREF/2, mid-window between M3's need
-       and the buffer's output PMOS, with the trim saturated.
+     - M4 is gone and N2 sits at VDDA - 0.6 VREF (0.36 V below VDDA),
+       inside the window between M3's need and the buffer's output PMOS,
+       with the trim saturated. It sits below the window's middle (0.3 V)
+       for the comparator's offset at fast_hot (doc/failures.rst, "Level
+       servo at a fixed drop from VDDA").
      - Rows eq_headroom, output_headroom and n2_headroom at every corner,
        the hot low-supply rows, and the trim's margin in the exploration
        runs of doc/failures.rst.
@@ -306,5 +309,5 @@ The design moved away from the plan in these places, each for a reason
 recorded in doc/failures.rst: the equalizer has no cascode and its bleed and
 trim sit at N2, a V_GS/R reference biases the equalizer and the buffer, the
 sink is cascoded, the bank spans 1.2 to 8.5 pF with r = 1.065, a level servo
-holds N2 at VDDA - VREF/2, and the sequencer holds the search result without
+holds N2 at VDDA - 0.6 VREF, and the sequencer holds the search result without
 adding a code.

@@ -998,7 +998,8 @@ but takes M3 into triode at cold, where it was already 18 mV short.
 The equalizer now has no cascode. M3's drain, the fixed bleed and the level
 trim meet at N2, and the servo holds N2 at VDDA - 0.6 VREF, 0.36 V below the
 supply at every corner. The window there runs from SRC + V_DSAT3 to VDDA -
-V_DSAT of the buffer's output PMOS, and M3 keeps 100 to 250 mV. The
+V_DSAT of the buffer's output PMOS, and M3 keeps 73 to 170 mV at the
+crossings (make crossings). The
 equalizer and the buffer take their bias from a new V_GS/R loop in the bias
 cell, whose current stays within -20 % and +17 % of tt over the corners and
 crossings where the constant-gm core goes from -34 % to +51 %. The sink is
@@ -1138,3 +1139,49 @@ both crossings the receiver calibrates within one code of the flattest code
 (``make crossings``). The case stays listed in signoff/pending. Its mend is
 in the sampler: switches that keep their resistance at two thirds of a
 1.08 V supply, or holds large enough that their charge matters less.
+
+Bandwidth with wcs passives at 1.08 V and 105 C
+-----------------------------------------------
+
+Two crossings were added to ``make crossings`` after the thd bench at fast
+devices and wcs passives, taken to 1.08 V and 105 C by the hot low-supply
+rows, printed 0.90 dB of flatness at the sweep's flattest code. With wcs
+passives at 1.08 V and 105 C the receiver bench gives a -3 dB bandwidth of
+72.3 MHz with fast devices and 77.2 MHz with slow devices against 80 MHz,
+with the 2.0 pF diode (lna, eq and ceq_bank extracted), and 0.90 dB of
+flatness at the calibrated code with fast devices. The sign-off corners give
+95 MHz or more, and the same devices at the same supply and temperature with
+bcs passives about 91 MHz, so the passives' corner at the hot end is the
+case.
+
+The cause is the equalizer's output device without its cascode. M3 (200/0.2
+um) runs 77 mV above its saturation voltage there, with gds of 0.75 mS at
+0.39 mA (.op): its output resistance is about R_L2 (1.35 kOhm). At low
+frequency the degeneration R_eq multiplies it by about 30, but where C_eq
+shorts R_eq the factor falls towards one and the load of N2 falls with it, so
+the equalized response droops from about 10 MHz upwards. An .ac deck of the
+thd bench's sweep at that crossing with a small-signal conductance of
+-1/1.42 kOhm between N2 and SRC (a negative resistor through 1 uF, which
+cancels gds and leaves every level alone) gives 104 MHz and 0.25 dB, which
+shows the cause. None of these changes, each in the same deck with the codes
+swept again, reaches 80 MHz:
+
+1. M3 at 400/0.4 um: 73.8 MHz, 0.66 dB. SRC rises by 60 mV, so M3 loses as
+   much V_DS as its length gains, and gds stays at 0.70 mS. M3 at 300/0.3,
+   500/0.5 and 800/0.8 um gives 73.7, 71.3 and 55.1 MHz.
+2. N2 75 mV higher (the servo's reference at 0.45 V in the deck): 73.2 MHz,
+   0.81 dB, gds 0.68 mS.
+3. R_L2 15 % lower: 75.8 MHz, 0.75 dB, with 1.2 dB less transimpedance.
+4. The bank's PMOS switches three times wider, 71.7 MHz, and 30 % more sink
+   current, 69.8 MHz: neither is the cause.
+
+The case stays listed in signoff/pending. Its mend is an output resistance at
+N2 well above R_L2 at 40 MHz within the 0.23 V between SRC and N2 at 1.08 V:
+a cascode that fits that room, or a stage whose gain does not rest on M3's
+r_o.
+
+The same two crossings miss three more rows. With slow devices the decision
+estimate with the 0.52 pF diode is 0.96 of its margin (the channel's tail
+there is 520 uV), and with 2 uA of average light the sink's margin is -9.7 mV
+and the flatness 0.87 dB; with fast devices the flatness with light is
+0.84 dB. The rows with light belong to the DC-restore loop of R10.
