@@ -16,5 +16,5 @@ package rx_params;
   localparam real A3 = 9.893166e-01;
   localparam real B3_1 = 3.657928e-10;
   localparam real B3_2 = 6.004027e-20;
-  localparam real I_STEP = 2.414666e-06;
+  localparam real I_STEP = 2.422746e-06;
 endpackage
