@@ -26,8 +26,9 @@ The first circuit had a cascode M4 above M3 with its gate on VDDA. At 1.08 V
 and 105 C that stack did not fit: M4 wanted N2 above about 0.86 V and the
 buffer's input below about 0.81 V, and the sink had no room under SRC. The
 cascode is gone, and the level servo now holds N2 0.36 V below VDDA at every
-corner. M3 then keeps 73 to 170 mV above its saturation voltage at the
-crossings (receiver.eq_margin_v, make crossings), the bleed and the trim have
+corner. M3 then keeps 68 to 170 mV above its saturation voltage over the
+corners, the crossings and the hot low-supply rows (eq_margin_v of the
+receiver and THD benches), the bleed and the trim have
 0.36 V, and the buffer's output PMOS has as much. The price is M3's output
 resistance, about R_L2 without the cascode: where C_eq shorts R_eq it no
 longer multiplies it, the load of N2 falls above about 10 MHz, and the
@@ -296,7 +297,7 @@ Preamplifier
 
 The preamplifier has two NMOS stages with resistor loads. Capacitors couple
 each stage to the next and hold its output offset while AZ is high
-(output-offset storage). Its inputs sit at OUT's level, VDDA - 0.3 V, and PMOS
+(output-offset storage). Its inputs sit at OUT's level, VDDA - 0.36 V, and PMOS
 bleeds carry most of each stage's current, so that the loads drop only about
 0.3 V and the input pairs stay saturated at 1.08 V.
 
@@ -362,7 +363,12 @@ either design. With CAL_ON low the stage currents are off, as before.
      - 150
 
 The fast_hot row sits at the 150 uV limit (doc/failures.rst, "Comparator
-offset at fast_hot").
+offset at fast_hot"). With OUT at VDDA - 0.36 V, as the servo now holds it,
+the comparator bench of bash .ci/run on a clean clone of commit 756436c gives
+50, 30, 70, 10, 10, 10, 10, 30, 10 and 90 uV at tt (samples 1 to 10, the
+sizes of the offsets); CI runs the row at tt only. At the crossings with slow
+devices at 1.08 V it gives 250 and 270 uV without mismatch (make crossings,
+listed in signoff/pending).
 
 Decision noise
 ~~~~~~~~~~~~~~
@@ -383,7 +389,7 @@ cancels between the two samples. One code's tail is the change of P - M after
 JOIN between one trial at the calibrated code and one at the next code. The row
 asks that tail to reach the comparator's 150 uV offset limit plus 3 sigma.
 
-.. list-table:: Decision estimate, receiver bench of the sign-off run (lna, eq and ceq_bank extracted)
+.. list-table:: Decision estimate, receiver bench of bash .ci/run on a clean clone of commit 756436c (lna, eq and ceq_bank extracted)
    :header-rows: 1
 
    * - Case
@@ -391,37 +397,40 @@ asks that tail to reach the comparator's 150 uV offset limit plus 3 sigma.
      - Total sigma
      - Tail / (150 uV + 3 sigma)
    * - tt, 2.0 pF
-     - 1001 uV
-     - 205 uV
-     - 1.31
+     - 1196 uV
+     - 125 uV
+     - 2.27
    * - tt, 0.52 pF
-     - 449 uV
-     - 180 uV
-     - 0.65
+     - 588 uV
+     - 114 uV
+     - 1.20
    * - slow_cold, 2.0 pF
-     - 822 uV
-     - 180 uV
-     - 1.19
+     - 1592 uV
+     - 113 uV
+     - 3.26
    * - slow_cold, 0.52 pF
-     - 309 uV
-     - 155 uV
-     - 0.50
+     - 815 uV
+     - 98 uV
+     - 1.83
    * - fast_hot, 2.0 pF
-     - 1364 uV
-     - 218 uV
-     - 1.70
+     - 1106 uV
+     - 152 uV
+     - 1.83
    * - fast_hot, 0.52 pF
-     - 761 uV
-     - 198 uV
-     - 1.02
+     - 763 uV
+     - 140 uV
+     - 1.34
 
-With the small diode one code moves P - M by only 0.3 to 0.45 mV at tt and
-slow_cold, which is comparable to 3 sigma, so a decision one code from the null
-is not reliable on silicon there. The large diode gives two to three times the
-tail. The table was taken with the first preamplifier, whose share after the
-auto-zero (about 120 uV at 27 C, then a fixed figure) was as large as the
-channel's share in P - M (105 to 165 uV). The present preamplifier halves its
-share, so the channel's own noise and the tail now decide the row.
+The row is met in every case, by 1.20 at worst (tt, 0.52 pF). The first
+channel's worst case was slow_cold with the 0.52 pF diode, 0.48 with 297 uV
+of tail against 155 uV of sigma; the present channel gives 1.83 there. The tail grew with the 1.3 times larger step, the step
+reference in rppd (larger at -40 C, where the small diode's tail was least)
+and the late holds at about 12 ns; sigma fell with the larger preamplifier,
+whose own noise is 30 to 56 uV (42 to 80 uV after the auto-zero, which
+counts it twice). At the crossings of the
+ranges the ratio is 0.96 to 3.3 with the 0.52 pF diode (make crossings), the
+least with slow devices and wcs passives at 1.08 V and 105 C, which is listed
+in signoff/pending.
 
 The channel model carries this noise at the latch. Every LATCH decision adds
 to P - M a draw from a Gaussian of rms sigma (the model's sigma input, in
@@ -501,7 +510,7 @@ most 0.2 ns steps, which moves a held tail by about 2 % against 0.1 ns, and
 
 The comparator bench (bench/comparator.sp) is a plain deck. It runs the
 sampler, the preamplifier and the latch on the channel's trial timing, with OUT
-modelled as a source at VDDA - 0.3 V that steps by 20 mV and carries a tail x,
+modelled as a source at VDDA - 0.36 V that steps by 20 mV and carries a tail x,
 so that P - M after JOIN is x. The stimulus runs a successive approximation on
 x and holds each decision itself. Trials 0 and 1 only bring the holds to their
 working levels (doc/failures.rst, "First trials of the comparator bench").

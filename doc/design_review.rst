@@ -44,9 +44,11 @@ where it stands. "Open" rows are on signoff/pending.
        above VDDA meets an off PMOS and its well diode, not a channel.
      - receiver.off_plate_min_v and off_plate_max_v during the calibration,
        thd.off_plate_min_v and off_plate_max_v during the THD signal (the
-       top cell, off at every flattest code). At fast_hot the plate stays
-       within 30 mV above VDDA, far below a forward-biased well diode, and
-       at slow_cold it floats between about -0.06 and 0.4 V. Closed.
+       top cell, off at every flattest code). In bash .ci/run on a clean
+       clone of commit 756436c the plate stays within 23 mV above VDDA at
+       fast_hot (1.342 V at most), far below a forward-biased well diode,
+       and at slow_cold it floats between -0.10 and 0.41 V during the
+       calibration. Closed.
    * - F4
      - M1's square law adds its own tail, read as a zero that is too high.
      - risks code_error
@@ -244,14 +246,24 @@ where it stands. "Open" rows are on signoff/pending.
      - A 1.3 times larger step, late holds averaging over about 12 ns and a
        preamplifier with half its noise after auto-zero. The early hold
        stays at 15 ns (doc/failures.rst, "Early holds nearer their edge").
-     - decision_snr at every corner, ``make crossings`` and
-       ``make decision-yield``.
+     - decision_snr at every corner (met); ``make crossings`` gives 0.96
+       to 3.3 with the 0.52 pF diode at the six crossings, 0.96 with slow
+       devices and wcs passives at 1.08 V and 105 C (listed in
+       signoff/pending); ``make decision-yield``.
    * - R13
      - The calibrated code sits one code below the flattest one in most of
        the diode scan, so noise or mismatch can add a second code.
      - risks code_error on silicon
-     - Taken from the diode scan's mean signed code error.
-     - ``make diode-scan`` (doc/diode_scan.rst), mean signed code error.
+     - Not centred. The scan's mean signed code error is -0.65 LSB: the
+       2.0 pF diode calibrates one code below its flattest code at every
+       scan point and every mismatch sample at tt, and the 0.52 pF diode
+       on it or one below. A shift of the null by the hold timing or the
+       JOIN weights acts on every corner alike, and fast_hot's 2.0 pF diode
+       already lands one code above (30 against 29), so it would go to two;
+       none was tried in the circuit.
+     - ``make diode-scan`` (doc/diode_scan.rst), mean signed code error;
+       ``make mismatch``; ``make decision-yield`` for the share of
+       calibrations that noise takes further.
    * - R14
      - CI took up to 195 CPU-minutes, above what two cores give in
        CI's 120 minutes.

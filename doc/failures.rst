@@ -998,8 +998,8 @@ but takes M3 into triode at cold, where it was already 18 mV short.
 The equalizer now has no cascode. M3's drain, the fixed bleed and the level
 trim meet at N2, and the servo holds N2 at VDDA - 0.6 VREF, 0.36 V below the
 supply at every corner. The window there runs from SRC + V_DSAT3 to VDDA -
-V_DSAT of the buffer's output PMOS, and M3 keeps 73 to 170 mV at the
-crossings (make crossings). The
+V_DSAT of the buffer's output PMOS, and M3 keeps 68 to 170 mV over the
+corners, the crossings and the hot low-supply rows. The
 equalizer and the buffer take their bias from a new V_GS/R loop in the bias
 cell, whose current stays within -20 % and +17 % of tt over the corners and
 crossings where the constant-gm core goes from -34 % to +51 %. The sink is

@@ -972,6 +972,31 @@ proc results {} {
     append text [paragraph "$verdict."]
     append text [results_table "Rows of the specification" 0]
     append text [results_table "Rows of the project" 1]
+    append text [open_items]
+    return $text
+}
+
+# The entries of signoff/pending without a colon in their key: parts not built yet, or cases that
+# the corners of the run do not show, such as crossings of the ranges, each with its reason as written
+proc open_items {} {
+    global root
+    set path [file join $root signoff pending]
+    set items {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\s*(#|$)} $line]} { continue }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
+            error "signoff/pending: a key without a reason: '$line'"
+        }
+        if {[string first : $key] >= 0} { continue }
+        lappend items "- [literal $key]: [escape $reason]"
+    }
+    if {![llength $items]} {
+        return [paragraph "signoff/pending lists no case outside the rows above."]
+    }
+    set text [paragraph \
+        "signoff/pending also lists these items, which the rows above do not show," \
+        "each with its reason as written there:"]
+    append text [join $items \n\n] \n\n
     return $text
 }
 
