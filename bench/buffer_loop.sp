@@ -11,8 +11,9 @@ XDSTEP IBSTEP IBSTEP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDPRE IBPRE IBPRE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDLVL IBLVL IBLVL VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 
-* equalizer output level, held at VDDA - 0.36 V by the level servo, through its output resistance
-Vin SRC VSSA {vdd - 0.36}
+* equalizer output level, held at VDDA - n2_drop by the level servo, through its output resistance
+.include bench/levels.spice
+Vin SRC VSSA {vdd - n2_drop}
 XRS SRC INP VSSA rppd w=2u l=6.4u m=1 b=0
 
 * buffer on its own supply probe

@@ -18,7 +18,8 @@ XRB nbias 0 0 rhigh w=0.5u l=11u m=1 b=0
 * so the joined difference P - M equals x(k) exactly.
 Vstep nstep 0 pulse(0 1 {t0+50n} 2n 2n 248n {period})
 Vtail ntail 0 pulse(0 1 {t0+80n} 5n 5n 245n {period})
-Bsrc nsrc 0 v = {vdd} - 0.36 + 0.02*v(nstep) + v(ntrial)*v(ntail)
+.include bench/levels.spice
+Bsrc nsrc 0 v = {vdd - n2_drop} + 0.02*v(nstep) + v(ntrial)*v(ntail)
 Rsrc nsrc out 50
 XCADC out 0 cap_cmim w=36.5u l=36.5u m=1
 

@@ -18,10 +18,11 @@ Xdut N1 N2 SRC IB VDDA VSSA RST_N VTRIM eq
 Cbank SRC VSSA 4p
 Cbuf N2 VSSA 0.3p
 
-* The level servo holds N2 0.36 V below VDDA within about 15 mV. Its 1 F keeps the loop
+* The level servo holds N2 n2_drop below VDDA within about 15 mV. Its 1 F keeps the loop
 * below 1 Hz, so it is out of the AC figures. Its output is clamped to the supplies and its DC
 * gain is kept to 1000, because at 1e9 ngspice found no operating point.
-Vref REF 0 {vdd - 0.36}
+.include bench/levels.spice
+Vref REF 0 {vdd - n2_drop}
 Gservo 0 SERVO N2 REF 1
 Cservo SERVO 0 1
 Rservo SERVO 0 1k

@@ -1,18 +1,19 @@
 # Preamplifier noise from .noise of the preamplifier alone
 
 # Input-referred rms of the preamplifier as it stands at the decision: CAL_ON high, AZ open,
-# both inputs at OUT's level (VDDA - 0.36 V) and the latch on its outputs, biased by the
-# channel's own reference. Returns volts, one sample's worth. The auto-zero comes at most
+# both inputs at OUT's level (VDDA - n2_drop, bench/levels.spice) and the latch on its outputs,
+# biased by the channel's own reference. Returns volts, one sample's worth. The auto-zero comes at most
 # about 4.5 us before a decision, so noise below 100 kHz cancels between the two samples and
 # the band starts there.
 proc preamp_noise {} {
-    global rundir
+    global rundir root
     set text [deck_head "preamplifier noise at the decision"]
     append text "xbias vdda vssa iblna ibeq ibbuf ibstep ibpre iblvl bias\n"
     foreach name {iblna ibeq ibbuf ibstep iblvl} {
         append text "xd$name $name $name vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1\n"
     }
-    append text "vlevel level vssa {vdd - 0.36}\n"
+    append text ".include $root/bench/levels.spice\n"
+    append text "vlevel level vssa {vdd - n2_drop}\n"
     append text "vdiff p level dc 0 ac 1\n"
     append text "xpre p level level az cal_on po mo ibpre vdda vssa preamp\n"
     append text "xlatch po mo latch comp vdda vssa latch\n"

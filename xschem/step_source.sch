@@ -65,7 +65,7 @@ C {lab_pin.sym} 620 330 0 1 {name=l34 lab=FB}
 C {lab_pin.sym} 620 270 0 1 {name=l35 lab=VDDA}
 C {lab_pin.sym} 620 300 0 1 {name=l36 lab=VDDA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MP1 l=2u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.65x MP0, about 2.3 uA of step at tt, as much as the sink cascode keeps its margin for at the bottom of the step} 940 340 0 0 0.2 0.2 {}
+T {0.65x MP0, about 2.4 uA of step at tt, as much as the sink cascode keeps its margin for at the bottom of the step} 940 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 300 0 0 {name=l37 lab=GATE}
 C {lab_pin.sym} 920 330 0 1 {name=l38 lab=COPY}
 C {lab_pin.sym} 920 270 0 1 {name=l39 lab=VDDA}

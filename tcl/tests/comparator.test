@@ -5,8 +5,9 @@ namespace import ::tcltest::test
 set here [file dirname [file normalize [info script]]]
 set deck_path [file normalize [file join $here .. .. bench comparator.sp]]
 
-# The bench deck with the sampler, preamplifier, latch and kit devices taken out. The ideal
-# comparator takes the tail 200 ns into each trial and drives COMP from the expression given.
+# The bench deck with the sampler, preamplifier, latch and kit devices taken out. The bench's own
+# includes (bench/, the levels) stay, with their paths made absolute for the test's folder. The
+# ideal comparator takes the tail 200 ns into each trial and drives COMP from the expression given.
 proc ideal_deck {comp} {
     set handle [open $::deck_path]
     set lines [split [read $handle] \n]
@@ -15,6 +16,10 @@ proc ideal_deck {comp} {
     set kept {}
     foreach line $lines {
         set first [string tolower [lindex [split [string trim $line]] 0]]
+        if {$first eq ".include" && [string match bench/* [lindex $line 1]]} {
+            lappend kept ".include [file join [file dirname $::deck_path] [file tail [lindex $line 1]]]"
+            continue
+        }
         if {$first eq ".include" || $first in $removed} {
             continue
         }
