@@ -2,7 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := bias lna eq level ceq_bank buffer step_source sampler preamp latch
+CELLS := bias lna dc_restore eq level ceq_bank buffer step_source sampler preamp latch
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 

@@ -4,7 +4,7 @@
 Vdd VDDA 0 PWL(0 0 1u {vdd})
 Vss VSSA 0 0
 
-Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL bias
+Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL IBDCR bias
 
 * receiving diodes, IBLNA (constant-gm core) and IBEQ (V_GS / R loop) through current probes
 Vprobe IBLNA LNADIODE 0
@@ -13,6 +13,7 @@ Vprobeq IBEQ EQDIODE 0
 XDEQ EQDIODE EQDIODE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDBUF IBBUF IBBUF VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDSTEP IBSTEP IBSTEP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDDCR IBDCR IBDCR VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDPRE IBPRE IBPRE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDLVL IBLVL IBLVL VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 

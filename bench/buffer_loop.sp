@@ -4,10 +4,11 @@ Vdd VDDA 0 {vdd}
 Vss VSSA 0 0
 
 * bias as in the channel, spare outputs into diodes
-Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL bias
+Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL IBDCR bias
 XDLNA IBLNA IBLNA VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDEQ IBEQ IBEQ VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDSTEP IBSTEP IBSTEP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDDCR IBDCR IBDCR VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDPRE IBPRE IBPRE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 XDLVL IBLVL IBLVL VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
 

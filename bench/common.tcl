@@ -247,9 +247,9 @@ proc least_margin {output prefix names} {
     return [tcl::mathfunc::min {*}[lmap name $names {value $output ${prefix}_${name}_margin}]]
 }
 
-# Calibration with the sequencer in the loop, from reset release to the code it holds.
-# With a supply ramp the run starts from all nodes at zero.
-proc calibrate {title release stop {supply "{vdd}"}} {
+# Calibration with the sequencer in the loop, from reset release to the code it holds, under a
+# constant average photocurrent. With a supply ramp the run starts from all nodes at zero.
+proc calibrate {title release stop {supply "{vdd}"} {light 0}} {
     global root rundir vddd
     set vvp [file join $root build rtl cal_seq.vvp]
     if {![file exists $vvp]} { error "$vvp is missing: run make rtl" }
@@ -258,7 +258,7 @@ proc calibrate {title release stop {supply "{vdd}"}} {
 
     set period 50e-9
     set text [deck_head $title $supply]
-    append text [channel] [diode]
+    append text [channel] [diode $light]
     append text ".include $root/spice/cal_seq_ctl.spice\n"
     append text "vlight light 0 0\n"
     append text "vclk clksrc 0 pulse(0 {vddd} 0 200p 200p [expr {$period / 2 - 200e-12}] $period)\nrclk clksrc clk 200\n"

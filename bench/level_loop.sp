@@ -5,9 +5,10 @@ vssa vssa 0 0
 .include $ROOT/bench/photodiode.spice
 
 * bias as in the channel, spare outputs into diodes
-xbias vdda vssa iblna ibeq ibbuf ibstep ibpre iblvl bias
+xbias vdda vssa iblna ibeq ibbuf ibstep ibpre iblvl ibdcr bias
 xdstep ibstep ibstep vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
 xdpre ibpre ibpre vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
+xddcr ibdcr ibdcr vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * VREF from the microcontroller, behind its own output resistance
 vref vrefsrc 0 0.6
@@ -26,7 +27,7 @@ roff offsrc t_off 300
 * signal path at code 16, dark 2.0 pF diode, ADC load
 xpd vdda in light photodiode cpd=2e-12
 vlight light 0 0
-xlna in n1 iblna vdda vssa rst_n lna
+xlna in n1 iblna vdda vssa rst_n vb lna
 xeq n1 n2 src ibeq vdda vssa rst_n vtg eq
 xbank src t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on t_on
 + t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off t_off

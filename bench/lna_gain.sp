@@ -12,7 +12,7 @@ Ib VDDA IB dc 20u
 Xpd VDDA IN cap_cmim w=36.5u l=36.5u
 Iin 0 IN dc 0 ac 1
 
-Xdut IN N1 IB VDDA VSSA RST_N lna
+Xdut IN N1 IB VDDA VSSA RST_N VB lna
 
 * equalizer input and the wire to it
 Cload N1 VSSA 0.3p

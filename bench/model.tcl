@@ -42,7 +42,7 @@ set gm3 [value $output gm3]
 set text [deck_head "bank and step source for the model, cpd $cpd"]
 append text "vsrc src 0 dc $v_src ac 1\n"
 append text "xbank src [thermometer] vdda vssa ceq_bank\n" [static_code]
-append text "xbias vdda vssa iblna ibeq ibbuf ibstep ibpre iblvl bias\n"
+append text "xbias vdda vssa iblna ibeq ibbuf ibstep ibpre iblvl ibdcr bias\n"
 append text "vin in 0 $v_in\n"
 append text "xstep in vref step cal_on ibstep vdda vssa step_source\n"
 append text ".param code=0 stepping=0\n"

@@ -8,8 +8,8 @@
 proc preamp_noise {} {
     global rundir root
     set text [deck_head "preamplifier noise at the decision"]
-    append text "xbias vdda vssa iblna ibeq ibbuf ibstep ibpre iblvl bias\n"
-    foreach name {iblna ibeq ibbuf ibstep iblvl} {
+    append text "xbias vdda vssa iblna ibeq ibbuf ibstep ibpre iblvl ibdcr bias\n"
+    foreach name {iblna ibeq ibbuf ibstep iblvl ibdcr} {
         append text "xd$name $name $name vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1\n"
     }
     append text ".include $root/bench/levels.spice\n"

@@ -464,12 +464,13 @@ getcell lna_marks child 0 0 parent 0 0
 
 # ports, labelled on metal in the schematic's order
 foreach {port layer x y} [list IN metal1 0.3 $in_y N1 metal3 $n1_x 0.3 IB metal2 $ib_x 0.3 \
-                              VDDA metal1 2.5 [expr {$vdd_y + 0.5}] VSSA metal1 0.3 0.5 RST_N metal2 $rst_x 0.3] {
+                              VDDA metal1 2.5 [expr {$vdd_y + 0.5}] VSSA metal1 0.3 0.5 RST_N metal2 $rst_x 0.3 \
+                              VB metal3 4.5 $vb_y] {
     box values ${x}um ${y}um ${x}um ${y}um
     label $port c $layer
 }
 set index 1
-foreach port {IN N1 IB VDDA VSSA RST_N} {
+foreach port {IN N1 IB VDDA VSSA RST_N VB} {
     findlabel $port
     select area label
     port make $index

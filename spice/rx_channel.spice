@@ -5,10 +5,11 @@
 + COMP RST_N VDDA VSSA
 
 * bias
-xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL bias
+xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL IBDCR bias
 
 * signal path
-xlna IN N1 IBLNA VDDA VSSA RST_N lna
+xlna IN N1 IBLNA VDDA VSSA RST_N VB lna
+xdcr IN VB IBDCR RST_N CAL_ON VDDA VSSA dc_restore
 xeq N1 N2 SRC IBEQ VDDA VSSA RST_N VTRIM eq
 xlevel N2 VTRIM IBLVL RST_N CAL_ON VREF VDDA VSSA level
 xbank SRC T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25

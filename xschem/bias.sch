@@ -12,6 +12,7 @@ C {opin.sym} -400 -240 0 0 {name=p5 lab=IBBUF}
 C {opin.sym} -400 -200 0 0 {name=p6 lab=IBSTEP}
 C {opin.sym} -400 -160 0 0 {name=p7 lab=IBPRE}
 C {opin.sym} -400 -120 0 0 {name=pIBLVL lab=IBLVL}
+C {opin.sym} -400 -80 0 0 {name=pIBDCR lab=IBDCR}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=NG}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NG}
@@ -94,6 +95,12 @@ C {lab_pin.sym} 280 600 0 0 {name=la1 lab=PG}
 C {lab_pin.sym} 320 570 0 1 {name=la2 lab=VDDA}
 C {lab_pin.sym} 320 630 0 1 {name=la3 lab=IBLVL}
 C {lab_pin.sym} 320 600 0 1 {name=la4 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=MO7 l=2u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA for the DC restore} 640 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 600 0 0 {name=ld1 lab=PG}
+C {lab_pin.sym} 620 570 0 1 {name=ld2 lab=VDDA}
+C {lab_pin.sym} 620 630 0 1 {name=ld3 lab=IBDCR}
+C {lab_pin.sym} 620 600 0 1 {name=ld4 lab=VDDA}
 T {V_GS / R reference for the equalizer and the buffer, whose current falls at hot where the constant-gm core rises} 0 760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M1C l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=lcM1Cd lab=CB}

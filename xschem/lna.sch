@@ -11,6 +11,7 @@ C {ipin.sym} -200 -260 0 0 {name=p3 lab=IB}
 C {iopin.sym} -200 -220 0 0 {name=p4 lab=VDDA}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=VSSA}
 C {ipin.sym} -200 -140 0 0 {name=pRST_N lab=RST_N}
+C {opin.sym} -100 -260 0 0 {name=pVB lab=VB}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {about 1 mA at gm/Id 11, minimum L keeps C_in near 0.1 pF} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IN}
