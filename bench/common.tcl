@@ -207,7 +207,7 @@ proc find_mos {cell gate ends} {
         if {[regexp -nocase {^\s*(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\s} $line -> name drain g source model]
                 && [string equal -nocase $g $gate]
                 && [lsort [string tolower [list $drain $source]]] eq [lsort [string tolower $ends]]} {
-            return "@n.xrx.[dict get {bias xbias lna xlna eq xeq level xlevel buffer xbuf} $cell].[string tolower $name].n[string tolower $model]"
+            return "@n.xrx.[dict get {bias xbias lna xlna dc_restore xdcr eq xeq level xlevel buffer xbuf} $cell].[string tolower $name].n[string tolower $model]"
         }
     }
     error "no MOS with gate $gate between $ends in $cell"

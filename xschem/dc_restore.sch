@@ -42,14 +42,14 @@ C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=ND}
 C {lab_pin.sym} 1220 -30 0 1 {name=l18 lab=ND}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=VSSA}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MTS l=32u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {about 4 nA, sets the slow loop near 3 kHz at 50 uA} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MTS l=43u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 3 nA, sets the slow loop near 2 kHz at 50 uA} 1540 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=ND}
 C {lab_pin.sym} 1520 -30 0 1 {name=l22 lab=TAIL}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=VSSA}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MTF l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {10 uA more in reset for a fast settle} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MTF l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 uA more in reset, a loop near 0.5 MHz} 1840 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 0 0 0 {name=l25 lab=IB}
 C {lab_pin.sym} 1820 -30 0 1 {name=l26 lab=FS}
 C {lab_pin.sym} 1820 30 0 1 {name=l27 lab=VSSA}
@@ -136,8 +136,8 @@ C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=RZ w=1e-6 l=100e-6 model=rppd body=VSS
 T {27 kOhm, near 1 / gm of M2, puts the Miller zero in the left half plane} 1240 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 570 0 0 {name=l81 lab=VG}
 C {lab_pin.sym} 1200 630 0 0 {name=l82 lab=VZ}
-C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=CM model=cap_cmim w=163e-6 l=163e-6 m=1 spiceprefix=X}
-T {40 pF Miller integrator, sets the crossover with the 4 nA tail} 1540 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=CM model=cap_cmim w=180e-6 l=180e-6 m=1 spiceprefix=X}
+T {48 pF Miller integrator, sets the crossover with the 3 nA tail} 1540 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 570 0 0 {name=l83 lab=OO}
 C {lab_pin.sym} 1500 630 0 0 {name=l84 lab=VZ}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MHN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -166,61 +166,83 @@ C {sg13g2_pr/cap_cmim.sym} 600 900 0 0 {name=CF model=cap_cmim w=50e-6 l=50e-6 m
 T {3.7 pF, holds the sink gate while calibrating} 640 940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 870 0 0 {name=l99 lab=G}
 C {lab_pin.sym} 600 930 0 0 {name=l100 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MS l=2u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {sink, up to 50 uA, L 2 um for low leakage and noise below the shot noise of 20 uA} 940 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 900 0 0 {name=l101 lab=G}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MC l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink cascode, keeps R_in unloaded under light, 8 um of drain on IN} 940 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 900 0 0 {name=l101 lab=VC}
 C {lab_pin.sym} 920 870 0 1 {name=l102 lab=IN}
-C {lab_pin.sym} 920 930 0 1 {name=l103 lab=SS}
+C {lab_pin.sym} 920 930 0 1 {name=l103 lab=X}
 C {lab_pin.sym} 920 900 0 1 {name=l104 lab=VSSA}
-C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RS w=1e-6 l=8e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
-T {2.2 kOhm degeneration, flattens the loop gain at high light} 1240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 870 0 0 {name=l105 lab=SS}
-C {lab_pin.sym} 1200 930 0 0 {name=l106 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset inverter} 1540 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1480 900 0 0 {name=l107 lab=RST_N}
-C {lab_pin.sym} 1520 870 0 1 {name=l108 lab=VDDA}
-C {lab_pin.sym} 1520 930 0 1 {name=l109 lab=RSTH}
-C {lab_pin.sym} 1520 900 0 1 {name=l110 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset inverter} 1840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1780 900 0 0 {name=l111 lab=RST_N}
-C {lab_pin.sym} 1820 870 0 1 {name=l112 lab=RSTH}
-C {lab_pin.sym} 1820 930 0 1 {name=l113 lab=VSSA}
-C {lab_pin.sym} 1820 900 0 1 {name=l114 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 900 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reset inverter} 2140 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2080 900 0 0 {name=l115 lab=RSTH}
-C {lab_pin.sym} 2120 870 0 1 {name=l116 lab=VDDA}
-C {lab_pin.sym} 2120 930 0 1 {name=l117 lab=RSTL}
-C {lab_pin.sym} 2120 900 0 1 {name=l118 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {reset inverter} 40 1240 0 0 0.2 0.2 {}
-C {lab_pin.sym} -20 1200 0 0 {name=l119 lab=RSTH}
-C {lab_pin.sym} 20 1170 0 1 {name=l120 lab=RSTL}
-C {lab_pin.sym} 20 1230 0 1 {name=l121 lab=VSSA}
-C {lab_pin.sym} 20 1200 0 1 {name=l122 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {hold inverter} 340 1240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 1200 0 0 {name=l123 lab=CAL_ON}
-C {lab_pin.sym} 320 1170 0 1 {name=l124 lab=VDDA}
-C {lab_pin.sym} 320 1230 0 1 {name=l125 lab=CALB}
-C {lab_pin.sym} 320 1200 0 1 {name=l126 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hold inverter} 640 1240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 580 1200 0 0 {name=l127 lab=CAL_ON}
-C {lab_pin.sym} 620 1170 0 1 {name=l128 lab=CALB}
-C {lab_pin.sym} 620 1230 0 1 {name=l129 lab=VSSA}
-C {lab_pin.sym} 620 1200 0 1 {name=l130 lab=VSSA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MI4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {hold inverter} 940 1240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 1200 0 0 {name=l131 lab=CALB}
-C {lab_pin.sym} 920 1170 0 1 {name=l132 lab=VDDA}
-C {lab_pin.sym} 920 1230 0 1 {name=l133 lab=CALT}
-C {lab_pin.sym} 920 1200 0 1 {name=l134 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MI4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hold inverter} 1240 1240 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1180 1200 0 0 {name=l135 lab=CALB}
-C {lab_pin.sym} 1220 1170 0 1 {name=l136 lab=CALT}
-C {lab_pin.sym} 1220 1230 0 1 {name=l137 lab=VSSA}
-C {lab_pin.sym} 1220 1200 0 1 {name=l138 lab=VSSA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MS l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink, up to 50 uA, its noise at 20 uA below the shot noise of the light} 1240 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 900 0 0 {name=l105 lab=G}
+C {lab_pin.sym} 1220 870 0 1 {name=l106 lab=X}
+C {lab_pin.sym} 1220 930 0 1 {name=l107 lab=SS}
+C {lab_pin.sym} 1220 900 0 1 {name=l108 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=MPC l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {125 nA for the cascode gate follower} 1540 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 900 0 0 {name=l109 lab=PD}
+C {lab_pin.sym} 1520 870 0 1 {name=l110 lab=VDDA}
+C {lab_pin.sym} 1520 930 0 1 {name=l111 lab=VC}
+C {lab_pin.sym} 1520 900 0 1 {name=l112 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=MF l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {follower, VC one V_SG above G, so the cascode is off in the dark and MS has room at 50 uA} 1840 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1780 900 0 0 {name=l113 lab=G}
+C {lab_pin.sym} 1820 870 0 1 {name=l114 lab=VC}
+C {lab_pin.sym} 1820 930 0 1 {name=l115 lab=VSSA}
+C {lab_pin.sym} 1820 900 0 1 {name=l116 lab=VDDA}
+C {sg13g2_pr/cap_cmim.sym} 2100 900 0 0 {name=CC model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+T {150 fF on VC} 2140 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2100 870 0 0 {name=l117 lab=VC}
+C {lab_pin.sym} 2100 930 0 0 {name=l118 lab=VSSA}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RS w=1e-6 l=8e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+T {2.2 kOhm degeneration, flattens the loop gain at high light} 40 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1170 0 0 {name=l119 lab=SS}
+C {lab_pin.sym} 0 1230 0 0 {name=l120 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset inverter} 340 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 1200 0 0 {name=l121 lab=RST_N}
+C {lab_pin.sym} 320 1170 0 1 {name=l122 lab=VDDA}
+C {lab_pin.sym} 320 1230 0 1 {name=l123 lab=RSTH}
+C {lab_pin.sym} 320 1200 0 1 {name=l124 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1200 0 0 {name=MI1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset inverter} 640 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 1200 0 0 {name=l125 lab=RST_N}
+C {lab_pin.sym} 620 1170 0 1 {name=l126 lab=RSTH}
+C {lab_pin.sym} 620 1230 0 1 {name=l127 lab=VSSA}
+C {lab_pin.sym} 620 1200 0 1 {name=l128 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MI2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset inverter} 940 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 1200 0 0 {name=l129 lab=RSTH}
+C {lab_pin.sym} 920 1170 0 1 {name=l130 lab=VDDA}
+C {lab_pin.sym} 920 1230 0 1 {name=l131 lab=RSTL}
+C {lab_pin.sym} 920 1200 0 1 {name=l132 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=MI2N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {reset inverter} 1240 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1180 1200 0 0 {name=l133 lab=RSTH}
+C {lab_pin.sym} 1220 1170 0 1 {name=l134 lab=RSTL}
+C {lab_pin.sym} 1220 1230 0 1 {name=l135 lab=VSSA}
+C {lab_pin.sym} 1220 1200 0 1 {name=l136 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MI3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold inverter} 1540 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 1200 0 0 {name=l137 lab=CAL_ON}
+C {lab_pin.sym} 1520 1170 0 1 {name=l138 lab=VDDA}
+C {lab_pin.sym} 1520 1230 0 1 {name=l139 lab=CALB}
+C {lab_pin.sym} 1520 1200 0 1 {name=l140 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MI3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold inverter} 1840 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1780 1200 0 0 {name=l141 lab=CAL_ON}
+C {lab_pin.sym} 1820 1170 0 1 {name=l142 lab=CALB}
+C {lab_pin.sym} 1820 1230 0 1 {name=l143 lab=VSSA}
+C {lab_pin.sym} 1820 1200 0 1 {name=l144 lab=VSSA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1200 0 0 {name=MI4P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {hold inverter} 2140 1240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2080 1200 0 0 {name=l145 lab=CALB}
+C {lab_pin.sym} 2120 1170 0 1 {name=l146 lab=VDDA}
+C {lab_pin.sym} 2120 1230 0 1 {name=l147 lab=CALT}
+C {lab_pin.sym} 2120 1200 0 1 {name=l148 lab=VDDA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MI4N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold inverter} 40 1540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 1500 0 0 {name=l149 lab=CALB}
+C {lab_pin.sym} 20 1470 0 1 {name=l150 lab=CALT}
+C {lab_pin.sym} 20 1530 0 1 {name=l151 lab=VSSA}
+C {lab_pin.sym} 20 1500 0 1 {name=l152 lab=VSSA}
