@@ -6,7 +6,7 @@ CELLS := bias lna dc_restore eq level ceq_bank buffer step_source sampler preamp
 SCHEMATICS := $(wildcard $(addprefix xschem/,$(addsuffix .sch,$(CELLS))))
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist clean test signoff demo reltol-check
+.PHONY: all netlist clean test signoff demo reltol-check light-plot
 
 all: netlist rtl
 
@@ -24,6 +24,14 @@ demo: all layout
 	bash .ci/install
 	signoff sim signoff/receiver.toml receiver --corner tt --at cpd=2e-12 --out build/demo
 	tclsh tcl/plot_response.tcl build/demo doc/response_tt.png
+
+# Transimpedance and flatness against average light at typical, both diodes, for the datasheet
+LIGHT_PLOT_LEVELS := 0 1e-6 2e-6 5e-6 10e-6 20e-6 30e-6 40e-6 50e-6
+
+light-plot: all layout
+	rm -rf build/light_plot
+	LIGHT_LEVELS="$(LIGHT_PLOT_LEVELS)" signoff sim signoff/receiver.toml light --corner tt --out build/light_plot
+	tclsh tcl/plot_light.tcl build/light_plot doc/light_tt.png
 
 # Recorded outside CI: the decisions must not change at a ten times tighter tolerance and
 # 0.05 ns steps
@@ -134,6 +142,51 @@ decision-yield: all layout
 	  -calibrations $(YIELD_CALIBRATIONS) -jobs $(RECORD_JOBS) -out doc/decision_yield.rst \
 	  -commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' plus uncommitted changes')"
 
+# Recorded outside CI: the power-up bench at slow_cold under 50 uA of average light, both diodes,
+# RST_N released LIGHT_DELAYS_US after the ramp. One run folder each, on one core with its CPU
+# time beside it, so that make -j 2 light-powerup runs two at a time.
+.PHONY: light-powerup light-step
+
+LIGHT_DELAYS_US := 2 4 8 16
+LIGHT_DIODES := 5.2e-13 2e-12
+LIGHT_POWERUP_RUNS := $(foreach delay,$(LIGHT_DELAYS_US),$(addprefix $(delay)us-,$(LIGHT_DIODES)))
+
+# timed_sim OUT, ARGUMENTS: one signoff sim on one core, its CPU time in OUT.time
+timed_sim = /usr/bin/time -f 'user_s = %U\nsystem_s = %S' -o $(1).time signoff sim $(2) -j 1 --out $(1) \
+  > $(1).log 2>&1 || echo "signoff sim exited with $$?" >> $(1).log
+
+# light_tree FOLDER: the commit and the working tree's changes in FOLDER/tree.txt
+# light_summary FOLDER, BENCH, RUNS: each run's figures and CPU time on one line in FOLDER/summary.txt
+light_tree = { git rev-parse --short HEAD; git status --short; } > $(1)/tree.txt
+light_summary = for run in $(3); do \
+  echo "$$run: $$(cat $(1)/$$run/spec/$(2)/*/command.log $(1)/$$run.time 2>/dev/null | tr '\n' ' ')"; \
+  done > $(1)/summary.txt; cat $(1)/summary.txt
+
+light-powerup: all layout
+	rm -rf build/light_powerup
+	mkdir -p build/light_powerup
+	$(call light_tree,build/light_powerup)
+	$(MAKE) $(addprefix light-powerup-,$(LIGHT_POWERUP_RUNS))
+	$(call light_summary,build/light_powerup,powerup,$(LIGHT_POWERUP_RUNS))
+
+light-powerup-%:
+	@mkdir -p build/light_powerup
+	PHOTOCURRENT=50e-6 RELEASE_DELAY=$(word 1,$(subst us-, ,$*))e-6 $(call timed_sim,build/light_powerup/$*,\
+	  signoff/receiver.toml powerup --corner slow_cold --at cpd=$(word 2,$(subst us-, ,$*)))
+
+# Recorded outside CI: light steps of 50 uA on and off after a calibration in the dark at tt, both
+# diodes, through bench/light_step.toml
+light-step: all layout
+	rm -rf build/light_step
+	mkdir -p build/light_step
+	$(call light_tree,build/light_step)
+	$(MAKE) $(addprefix light-step-,$(LIGHT_DIODES))
+	$(call light_summary,build/light_step,light_step,$(LIGHT_DIODES))
+
+light-step-%:
+	@mkdir -p build/light_step
+	$(call timed_sim,build/light_step/$*,bench/light_step.toml light_step --corner tt --at cpd=$*)
+
 # The datasheet from a finished sign-off build, the model's records and the decision yield record,
 # which is required. DATASHEET_RUN names the run that made SIGNOFF_BUILD, for example "bash .ci/run
 # on a clean clone of commit 70b9d13", and the GDS must be the one that run simulated.
@@ -224,6 +277,9 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@: see $(@D)/$*.log"; exit 1; }
+
+# The bank's layout script reads its sizes from the schematic writer's file
+build/layout/ceq_bank.gds: xschem/ceq_bank_sizes.tcl
 
 # The picture needs a Python with KLayout's module.
 PYTHON_EXE ?= python3

@@ -5,7 +5,10 @@ source [file join [file dirname [info script]] common.tcl]
 set sweep [search_codes "code search, cpd $cpd"]
 set best [best_of $sweep]
 
+# The rows' levels; make light-plot asks for more through LIGHT_LEVELS
 set levels {0 2e-6 20e-6 50e-6}
+if {[info exists env(LIGHT_LEVELS)]} { set levels $env(LIGHT_LEVELS) }
+if {[lindex $levels 0] != 0} { error "the light levels must start in the dark" }
 set sink [find_mos dc_restore G {X SS}]
 set text [deck_head "light at code $best, cpd $cpd"]
 append text [channel] [diode {{iph}}] [idle_controls] [static_code]

@@ -36,10 +36,11 @@ figure off_plate_max_v [dict get $calibration off_plate_max]
 # The recorded scans need the calibration only
 if {[info exists env(CALIBRATION_ONLY)]} { exit 0 }
 
-# Levels at the calibrated code, in the dark with its output noise, and with 2 uA of average light
+# Levels at the calibrated code in the dark and with 2 uA of average light, and the output noise
+# with that light, the most under which calibration is specified, so its 2qI reaches the decision
 set text [deck_head "levels, noise and light at code $code, cpd $cpd"]
 append text [channel] [diode {{iph}}] [idle_controls] [static_code]
-append text ".param code=$code iph=0\nvlight light 0 dc 0 ac 1\n.control\n"
+append text ".param code=$code iph=2e-6\nvlight light 0 dc 0 ac 1\n.control\n"
 append text "noise v(out) vlight dec 40 1k 1g\nsetplot noise1\nwrdata $rundir/onoise.txt onoise_spectrum\n"
 foreach {state current} {dark 0 light 2e-6} {
     append text "alterparam iph = $current\nreset\nop\n" [level_probes $state]

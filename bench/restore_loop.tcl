@@ -90,8 +90,9 @@ foreach {mode running currents} [list run 1 $levels reset 0 {0 50e-6}] {
 append text [join $echoes \n] "\n.endc\n"
 set output [run_deck restore_loop $text]
 
-# Margin and crossover where the loop gain crosses 1. In the dark the sink is off and the
-# loop gain stays below 1, so the dark case gives its peak gain instead.
+# Margin and crossover where the loop gain crosses 1. In the dark, and below the light that the
+# loop leaves at IN (about 2 uA at fast_hot), the sink is off and the loop gain stays below 1,
+# so such a case gives its peak gain instead.
 set margins {}
 set crossovers {}
 foreach {mode currents} [list run $levels reset {0 50e-6}] {
@@ -101,10 +102,10 @@ foreach {mode currents} [list run $levels reset {0 50e-6}] {
         lassign [measure::sweep $freqs $mags] logs gains
         figure sink_${tag}_ua [expr {[value $output sink_${tag}_ua] * 1e6}]
         figure offset_${tag}_mv [expr {[value $output offset_${tag}_v] * 1e3}]
-        if {$current == 0} {
-            set peak [tcl::mathfunc::max {*}$gains]
+        set peak [tcl::mathfunc::max {*}$gains]
+        if {$current == 0 && $mode eq "run"} { set dark $peak }
+        if {$peak < 0.0} {
             figure gain_${tag}_db $peak
-            if {$mode eq "run"} { set dark $peak }
             continue
         }
         set crossing [measure::falling_through $logs $gains [lindex $logs 0] 0.0]
@@ -117,6 +118,7 @@ foreach {mode currents} [list run $levels reset {0 50e-6}] {
         }
     }
 }
+if {![llength $margins]} { error "the loop gain crosses 1 at no light level" }
 figure phase_margin_deg [tcl::mathfunc::min {*}$margins]
 figure crossover_khz [tcl::mathfunc::max {*}$crossovers]
 figure dark_loop_gain_db $dark

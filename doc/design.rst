@@ -98,18 +98,85 @@ mirror's diode above 4 kT/q at 105 C, which removed the 30 mV offset that a
 2/2 um load had there. N2 settles within 9 mV of its target at the corners
 and crossings (.op, doc/failures.rst, "Level servo at a fixed drop from VDDA").
 
+DC restore
+----------
+
+The channel is DC-coupled, so without help an average photocurrent I moves
+IN by R_in I, about 15 mV a microamp, and every level after it. At 10 uA the
+input stage stopped. The DC restore cell (xschem/dc_restore.sch) takes the
+average light off IN with an NMOS sink, so the channel keeps its rows from
+the dark to 50 uA.
+
+A two-stage integrator compares IN with V_B, the input stage's replica node,
+which the lna cell brings out as a port. Their difference is R_in times the
+light that reaches R_in. The first stage is an NMOS pair in weak inversion on
+a 3 nA tail with a PMOS mirror, and the second a PMOS common source with a
+1 uA load, with a 48 pF Miller capacitor across it (27 kOhm in series puts
+the zero in the left half plane). The V_B side of the pair has eight fingers
+against four on the IN side, so the loop holds IN nU_T ln 2 above V_B, 16 mV
+at -40 C and 27 mV at 105 C, and leaves about 1 to 2.2 uA of the light at IN.
+That is deliberate. The input stage's THD row is taken on 1 uA of DC light,
+which lifts IN by 16 mV and nearly doubles the current in the cascode M2, and
+a loop that took all of it away cost 3 dB of THD at slow_cold
+(doc/failures.rst, "DC restore: light left at IN and THD"). The residual moves
+the transimpedance by at most 0.76 dB from the dark figure. In the dark the
+second stage is pulled to ground and the sink is off apart from its leakage
+(7 nA at tt, 0.35 uA at fast_hot), so the dark rows and the dark calibration
+see only the cell's capacitance.
+
+The sink is 24/2 um with 2.2 kOhm of degeneration under an 8/0.5 um cascode.
+A single 6/2 um device loaded R_in through its own output resistance (about
+110 kOhm at 50 uA), which moved the input pole and took the flatness of the
+small diode from 0.44 to 0.83 dB at 50 uA. The cascode's gate VC is one
+V_SG of a small PMOS follower above the sink's gate, so the cascode is off in
+the dark, where IN sees only its drain, and both devices stay saturated at
+50 uA. The cell adds about 13 fF at IN, which moved the bank one step (see
+"C_eq bank").
+
+The loop gain is the integrator's over R_in times the sink's
+transconductance, which grows with the light. The loop crosses over at up to
+3.4 kHz at 50 uA (slow_cold) with 80 degrees of phase margin or more, and
+below the residual light it is off (restore_loop bench), a decade and more
+below the 200 kHz edge of the flatness band. A 540 kOhm, 3.7 pF filter at the
+sink's gate keeps the integrator's noise off IN. At 20 uA the channel's
+input-referred noise rises from 25.5 to 37 nA at tt and 105 C, against
+22.5 nA for the light's own shot noise, so the sink and the loop add about
+15 nA (noise bench).
+
+The cell takes RST_N and CAL_ON through its own inverters. While RST_N is low
+the tail gets 2 uA more, wider mirror devices join the load, the second stage
+gets 10 uA more pull-down and the gate filter is shorted, so the loop crosses
+over near 0.5 MHz and brings the sink to its current within the reset time.
+With 50 uA of light at slow_cold RST_N must stay low for 8 us after VDDA is in
+range (doc/light_powerup.rst). In the dark the supply ramp itself drives about
+2.2 uA through the diode's capacitance into IN, the fast loop turns the sink
+on, and the sink still holds IN far below V_B 2 us after the ramp, so the
+powerup row misses and stays on signoff/pending (doc/failures.rst, "Power-up
+in the dark with the DC restore"). While CAL_ON is high a transmission gate
+between the second stage and the gate filter opens, and the 3.7 pF filter
+capacitor holds the sink's gate, so the calibration step is not cancelled.
+Calibration is specified in the dark and under constant light up to 2 uA,
+whose shot noise the decision estimate includes (receiver bench). In
+operation the second stage slews at its first stage's current over 48 pF, so
+a step from the dark to 50 uA is taken off IN in about 3 ms
+(doc/light_step.rst). Holding RST_N low restores it faster.
+
 C_eq bank
 ---------
 
-The bank is C_min = 1.2 pF plus 31 thermometer cells, cell k being
-C_min r^k (r - 1) with r = 1.065, so code k gives C_min r^k, from 1.2 to
-8.5 pF. The fixed capacitor is drawn 150 fF short of C_min, because the drawn
+The bank is C_min = 1.28 pF plus 31 thermometer cells, cell k being
+C_min r^k (r - 1) with r = 1.065, so code k gives C_min r^k, from 1.28 to
+9.0 pF. C_min was 1.2 pF until the DC restore cell added about 13 fF at IN,
+which moved the flattest code with the 2.0 pF diode at fast_hot from 29 to 30,
+past the two codes that best_code_range keeps spare. A C_min one ratio step
+larger moves every code down by one at the top of the bank and a little less
+at the bottom. The fixed capacitor is drawn 150 fF short of C_min, because the drawn
 bank adds about that much at code 0 (bottom plates of the off cells and the
 SRC strap). Each cell's bottom plate goes to VDDA through a PMOS switch behind its
 own inverter. A thermometer bank stays monotonic under any mismatch. The
 schematic is written by ceq_bank.tcl.
 
-At tt the best codes are 27 with the 2.0 pF diode and 2 with the 0.52 pF one.
+At tt the best codes are 26 with the 2.0 pF diode and 3 with the 0.52 pF one (light bench).
 
 Output buffer
 -------------
@@ -482,9 +549,19 @@ most 0.2 ns steps, which moves a held tail by about 2 % against 0.1 ns, and
    * - decide
      - the search, then one trial two codes below and two above the best
    * - noise
-     - .noise at the best code, integrated from 1 to 80 MHz
+     - .noise at the best code, integrated from 1 to 80 MHz, in the dark and
+       with 20 uA of light
    * - thd
-     - 1 uA plus 1 uA peak at 10 MHz at the best code
+     - 1 uA peak at 10 MHz on 1 uA and on 20 uA of light at the best code,
+       and at the hot low-supply points the levels and flatness with 2 uA
+   * - light
+     - the search, then .op and .ac at the best dark code with 0, 2, 20 and
+       50 uA of average light
+   * - light_cal
+     - calibration under 2 uA of constant light, then the search in the dark
+   * - restore_loop
+     - the DC restore loop opened at its hold switches on a cut copy of the
+       cell, in the dark, at 2 and 50 uA, and in reset
    * - excursion
      - the search at -40 C and at 105 C, each code taken at the other end
    * - powerup
@@ -547,9 +624,13 @@ steps every 0.1 ns with the bilinear transform:
    * - photodiode
      - 1 / (1 + s / 2 pi f_d)
      - f_d of the bench diode, 240 or 480 MHz
-   * - input pole
-     - R_in / (1 + s R_in C_T), C_T = C_pd + C_in
-     - R_IN, C_IN
+   * - DC restore
+     - sink = max(i_avg - I_os, 0), i_avg = i_ph / (1 + s / 2 pi f_hp)
+     - F_HP, I_OS
+   * - input section
+     - (R_H (1 + s tau_V) + R_V) / (1 + s tau_V + s C_T (R_H (1 + s tau_V) + R_V)),
+       tau_V = R_V C_V, C_T = C_pd + C_in
+     - R_H, R_V, C_V, C_IN
    * - input stage
      - -A1 / (1 + s tau_1)
      - A1, TAU_1
@@ -579,37 +660,107 @@ The model bench (bench/model.tcl) takes the parameters at each corner from
 runs of the blocks themselves, with lna, eq and ceq_bank extracted. The
 channel runs .ac at codes 8 and 24, and each block's section is fitted to the
 ratio of its own output and input nodes (tcl/fit.tcl, a rational fit
-reweighted by the last denominator). The input pole is fitted from 1 to
-60 MHz with the diode's roll-off divided out. The equalizer is fitted only
-inside the flatness band, 1 to 40 MHz, because the cascode and SRC add poles
-above it that a wider fit folds into the zero. R_eq and C_src come from the
-zero at the two codes and the bank's own capacitance at codes 0, 15 and 30,
-run alone at SRC's level. G uses M3's gm from the operating point, because
-the source pole lies far above the band. I_STEP is the step source's current
-into IN's level with STEP high. The bench then calibrates the model with the
-sequencer, drives a 1 uA tone at 10 MHz at the code it holds and compares
-the tone's amplitude with the transistors' transimpedance at the same code
-(model.zt_error_db). A typical parameter set, made by ``make model-params``,
-is committed as model/rx_params_tt.sv for the logic bench and the records.
+reweighted by the last denominator). The input section is fitted to v(IN) over
+the photocurrent from 1 to 60 MHz, with the diode's roll-off divided out. The
+equalizer is fitted only inside the flatness band, 1 to 40 MHz, because the
+cascode and SRC add poles above it that a wider fit folds into the zero. R_eq
+and C_src come from the zero at the two codes and the bank's own capacitance
+at codes 0, 15 and 30, run alone at SRC's level. G uses M3's gm from the
+operating point, because the source pole lies far above the band. I_STEP is
+the step source's current into IN's level with STEP high. The bench then
+calibrates the model with the sequencer, drives a 1 uA tone at 10 MHz at the
+code it holds and compares the tone's amplitude with the transistors'
+transimpedance at the same code (model.zt_error_db). A typical parameter set,
+made by ``make model-params``, is committed as model/rx_params_tt.sv for the
+logic bench and the records.
 
-.. list-table:: Model bench at tt, 2.0 pF diode, lna, eq and ceq_bank extracted (``make model-params``)
+R_in does not end on a hard node. It ends on V_B, where M1R (diode-connected
+at about 100 uA, with its source resistor) gives about 1.7 kOhm and CVB about
+10 pF, so V_B's own corner lies near 9 MHz, inside the flatness band. Seen
+from IN, the resistance falls from 16.7 kOhm at 1 MHz to 15.0 kOhm at 40 MHz.
+A single pole R_in C_T cannot follow this. Fitted as one, C_in came out
+0.179 pF with the 2.0 pF diode and 0.142 pF with the 0.52 pF diode, and the
+model's flattest code for the small diode lay two codes above the
+transistors'.
+
+The model now takes IN as C_T across R_H in series with R_V parallel to C_V,
+as one second-order section. fit::input_section fits
+(n0 + n1 s) / (1 + d1 s + d2 s^2), where n0 = R_H + R_V, n1 = R_H tau_V,
+d1 = tau_V + C_T n0 and d2 = C_T R_H tau_V, and solves these for
+C_T = d2 / n1, tau_V = d1 - C_T n0, R_H = n1 / tau_V and R_V = n0 - R_H.
+C_in then comes out the same within 3 fF from either diode at tt, and within
+5 fF at slow_cold and fast_hot. R_V and C_V are less well determined, because
+with the 2.0 pF diode the input pole near 4.5 MHz hides V_B's corner. They
+move by about 10 % between the diodes and differ from V_B's own 1.68 kOhm and
+10.2 pF, which an .ac run at tt gives with a current source on V_B alone.
+Either set follows IN's impedance within 0.03 dB from 0.3 to 50 MHz.
+
+.. list-table:: Model bench at tt, from the schematic with lna, eq and ceq_bank extracted (``signoff sim signoff/receiver.toml model --corner tt --at cpd=5.2e-13,2e-12``). Codes with the 2.0 pF set from ``make model-params``, the transistors' from ``signoff sim signoff/receiver.toml sweep --corner tt --samples 0 --at cpd=5.2e-13,2e-12``.
    :header-rows: 1
 
    * - Figure
-     - Model
-     - Transistors
-   * - Transimpedance at 10 MHz, code 26
-     - 81.67 dBOhm
-     - 81.60 dBOhm
-   * - Calibrated code
+     - 0.52 pF diode
+     - 2.0 pF diode
+   * - R_H
+     - 14.89 kOhm
+     - 14.80 kOhm
+   * - R_V
+     - 1.83 kOhm
+     - 1.92 kOhm
+   * - C_V
+     - 9.09 pF
+     - 8.33 pF
+   * - C_in
+     - 97 fF
+     - 95 fF
+   * - Model's flattest code, 2.0 pF set
+     - 2
      - 26
-     - 26 or 27 in the sign-off runs
-   * - Flattest code
-     - 27
-     - 27
+   * - Model's calibrated code, 2.0 pF set
+     - 3
+     - 25
+   * - Transistors' flattest code
+     - 3
+     - 26
 
-Like the transistors, the model's calibration lands on its flattest code or
-one below it.
+With the 2.0 pF diode the model's tone at code 25 gives 81.25 dBOhm against
+the transistors' 81.14 dBOhm. For the small diode the model finds codes 2
+and 3 equally flat within 0.001 dB and takes the lower, where the transistors
+prefer 3 by 0.08 dB. At these codes the model follows the transistors within
+about 0.06 dB over the band, and the input section alone within 0.04 dB. Like
+the transistors', the model's calibration lands within one code of its
+flattest code.
+
+The DC-restore loop is the only section that depends on the light. The sink
+at IN takes the average photocurrent above the loop's offset current I_os,
+so in steady light IN sees I_os plus the photocurrent through
+s / (s + 2 pi f_hp). The model forms the average with a low-pass at f_hp and
+holds it while CAL_ON is high, as the cell holds its gate filter. In the dark
+the sink is off and the model gives exactly the results it gave without the
+section. The same holds for the tone and the eye records, because their
+average stays far below I_os over a few microseconds. The bench runs bias,
+lna, dc_restore and the idle step source with the bench diode at 20 uA of DC
+photocurrent. I_os is that light less the sink's current at the operating
+point, and f_hp comes from a first-order high-pass fitted to the response
+from light to IN between 10 Hz and 100 kHz (fit::high_pass). The corner rises
+with the light, because the sink's gm follows its current, so the model's
+single f_hp holds near 20 uA and is only an estimate at other light levels.
+
+.. list-table:: DC-restore loop at 20 uA, 2.0 pF diode, dc_restore from its schematic and lna extracted (``signoff sim signoff/receiver.toml model --corner CORNER``)
+   :header-rows: 1
+
+   * - Corner
+     - f_hp
+     - I_os
+   * - tt
+     - 1.76 kHz
+     - 0.44 uA
+   * - slow_cold
+     - 2.80 kHz
+     - 0.21 uA
+   * - fast_hot
+     - 1.72 kHz
+     - 0.89 uA
 
 Logic bench
 -----------

@@ -224,9 +224,18 @@ where it stands. "Open" rows are on signoff/pending.
      - Average light moves every level after IN: 2 uA adds 0.9 dB, 5 uA
        gives 2.6 dB of flatness and 10 uA stops the channel.
      - limits the IP to a few uA of light
-     - A DC-restore loop at IN, which comes with the next piece of work.
-     - Not covered yet. The rows with 2 uA of light (sink_light,
-       flatness_light) stay.
+     - A DC restore cell at IN (xschem/dc_restore.sch): a cascoded NMOS
+       sink driven by a slow two-stage integrator that holds IN a few mV
+       above V_B, fast while RST_N is low and held while CAL_ON is high
+       (doc/design.rst, "DC restore").
+     - The failing cases of 2, 5 and 10 uA lie inside the light bench's
+       0, 2, 20 and 50 uA at the flattest dark code, every corner, both
+       diodes: rows light_zt (10 MHz within 1 dB of the dark figure) and
+       light_flatness. THD on 20 uA of light (thd_light), the loop's
+       stability and crossover (restore_stability, restore_crossover),
+       the sink off in the dark (restore_off_dark), and the 1.08 V, 105 C
+       points with 2 uA (sink_light_hot_low_supply,
+       flatness_light_hot_low_supply). ``make light-plot`` for 0 to 50 uA.
    * - R11
      - At 1.08 V and 105 C N2 has no level that suits both M4 and the
        buffer, and the sink has no room under SRC.
@@ -291,8 +300,9 @@ where it stands. "Open" rows are on signoff/pending.
      - would block the sink margin
      - The V_DSAT sum came down through the V_GS/R bias and a sink of
        1280/4 um, and MCD splits the rest.
-     - Rows sink_hot_low_supply and thd_hot_low_supply in the dark. With
-       light it comes with the DC-restore loop.
+     - Rows sink_hot_low_supply and thd_hot_low_supply in the dark, and
+       sink_light_hot_low_supply with 2 uA of light, which the DC restore
+       takes off IN down to its offset current.
    * - R17
      - The step can grow only about 1.3 times before the sink's cascode
        loses its margin at the bottom of the step.
@@ -305,9 +315,13 @@ where it stands. "Open" rows are on signoff/pending.
        margin, and a slow restore loop leaves the light at IN when
        calibration starts.
      - would make calibration under light fail
-     - Calibration under light and the restore loop come with the next
-       piece of work.
-     - Not covered yet.
+     - Calibration is specified in the dark and under constant light up to
+       2 uA, and the decision estimate includes the 2qI of 2 uA. The
+       restore loop runs about a hundred times faster while RST_N is low.
+     - decision_snr with 2 uA of light at every corner, calibration_light
+       (a calibration under 2 uA at tt, both diodes), ``make
+       light-powerup`` for the time RST_N must stay low with 50 uA
+       (doc/light_powerup.rst).
    * - R19
      - Levels at the calibrated code at the crossings need a calibration
        transient each.

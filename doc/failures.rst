@@ -1185,3 +1185,82 @@ estimate with the 0.52 pF diode is 0.96 of its margin (the channel's tail
 there is 520 uV), and with 2 uA of average light the sink's margin is -9.7 mV
 and the flatness 0.87 dB; with fast devices the flatness with light is
 0.84 dB. The rows with light belong to the DC-restore loop of R10.
+
+DC restore: first integrator and sink
+-------------------------------------
+
+The first cut of the DC restore cell drove a PMOS from a single-stage NMOS
+integrator and mirrored its current into the sink. Its output could not swing
+low enough at slow devices and 105 C: the pair's tail rides on IN, so once the
+output bottomed out IN rose with the light and locked the loop at 1.25 V (.op
+at 50 uA, exploration decks in build/explore/dcr). A PMOS-input integrator
+lost its tail at 1.08 V and -40 C for the same reason from the other rail.
+The two-stage Miller integrator of the present cell keeps the pair's output
+near its balance point and lets the second stage swing.
+
+Its first Miller capacitor had no series resistor. With a 60 nA second stage
+the right-half-plane zero sat near 10 kHz and the loop was unstable at -40 C
+(-31 degrees at 50 uA). A 1 uA second stage and 27 kOhm in series fixed it.
+
+A single 6/2 um sink loaded R_in with its own output resistance, about
+110 kOhm at 50 uA, which took the flatness of the 0.52 pF diode at tt from
+0.44 to 0.83 dB at 50 uA (light bench). Longer sinks helped little (12/3 um
+with 4.4 kOhm gave 0.68 dB). A cascode with its gate fixed 0.22 V above V_B
+left the cascode in triode in the dark, where IN then saw the sink's 20 fF
+of drain through it (34 fF at IN in all). The cascode gate now follows the
+sink's gate up through a PMOS follower, so the cascode is off in the dark and
+both devices are saturated at 50 uA (0.47 dB at 50 uA).
+
+DC restore: light left at IN and THD
+------------------------------------
+
+With the pair at five fingers against four the loop left 0.2 to 0.9 uA at
+IN. THD at slow_cold fell from -38.0 to -35.2 dB (limit -36), with THD at N1
+from -44.7 to -41.5 dB. The same deck without the cell but with 0.21 uA of DC
+light gives -35.2 dB, so the cause is the input stage's operating point and
+not the cell: the THD row's 1 uA of DC light used to lift IN by 16 mV, which
+adds about 130 uA to M1 and nearly doubles the share of the cascode M2, and a
+loop that removes that light takes the lift away. A 1 uA current into an rhigh
+resistor in front of the V_B input set the offset at 9.6 to 16 mV, too little
+at -40 C, and the current into V_B moved the dark flattest code with the
+0.52 pF diode at slow_cold to 1. The pair is now at eight fingers against four,
+an offset of nU_T ln 2 (16 mV at -40 C, 27 mV at 105 C), so the loop leaves
+about 1 uA at IN at -40 C and up to 2.2 uA at fast_hot. THD at slow_cold is
+-37.2 dB, and the transimpedance moves by at most 0.76 dB from the dark.
+
+C_eq bank one step up
+---------------------
+
+The cell adds about 13 fF at IN. That moved the flattest code with the 2.0 pF
+diode at fast_hot from 29 to 30 (0.26 against 0.23 dB) and with the 0.52 pF
+diode at slow_cold from 2 to 3, past the two codes at the top that
+best_code_range keeps spare. C_min went from 1.2 to 1.278 pF, one ratio step,
+which brings the best codes back to 2 to 29 (light bench at the three
+corners). The bank's own rows in signoff/ceq_bank.toml follow the new
+C_min. The layout's Makefile rule did not depend on the sizes file, so the
+first rebuild kept the old bank, which LVS caught.
+
+Power-up in the dark with the DC restore
+----------------------------------------
+
+The powerup row (1 us VDDA ramp, RST_N released 2 us later, slow_cold,
+0.52 pF diode) missed with the cell in: code 31 against 3. The ramp pushes
+2 pF times 1.08 V/us, about 2.2 uA, through the diode's capacitance into IN,
+which the fast loop takes for light, so it turns the sink on. When the ramp
+ends the sink pulls IN about 480 mV below V_B, and the Miller integrator
+turns it off only at its first stage's current over 48 pF, so at release IN
+is still far off. Attempts, in a deck of bias, lna, step source and the cell
+with the same ramp (build/explore/dcr/pw.py):
+
+1. A 10 uA fast tail with the series resistor of the Miller capacitor
+   shorted in reset: IN 301 mV below V_B at release at slow_cold.
+2. A 40 uA fast tail with wider reset mirror devices: 486 mV. The NMOS pair
+   needs a large V_GS at that current and the tail source leaves saturation.
+3. An NMOS from V_B to the mirror's diode that conducts once IN falls a
+   threshold below V_B: 269 mV.
+4. A wide reset-only device beside the pair's V_B side: 212 mV at slow_cold,
+   459 mV at tt.
+
+None is taken. The mend is an integrator whose capacitor holds the sink off at
+power-up (referred to VDDA at the second stage's input rather than across it),
+with a second stage of low gain, and it is on signoff/pending.

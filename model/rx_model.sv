@@ -1,12 +1,16 @@
 `timescale 1ns/1ps
 
 // Real-number model of the receiver channel at one corner, with its calibration path.
-// The photocurrent and the step source's current meet on the input pole R_in C_T, then pass
-// A1, the equalizer's zero and poles and the buffer's closed-loop poles, each a section in s
-// stepped every STEP_NS by the bilinear transform. The sampler holds OUT early and late after
-// each edge of STEP, JOIN averages the holds, and LATCH compares P - M with the comparator's
-// offset and a Gaussian draw of the decision noise. DC levels, the noise elsewhere and the level
-// servo, which is held during calibration, are left out.
+// The photocurrent and the step source's current meet at IN, where C_T (the diode and C_IN)
+// sees R_H in series with V_B's node, R_V parallel to C_V. IN then passes A1, the
+// equalizer's zero and poles and the buffer's closed-loop poles, each a section in s stepped
+// every STEP_NS by the bilinear transform. Before the input section, the DC-restore loop
+// sinks the average photocurrent (a low-pass at F_HP) above its offset I_OS, so that in steady
+// light IN sees I_OS plus the photocurrent through s / (s + 2 pi F_HP). The average holds
+// while CAL_ON is high, and in the dark the sink is off. The sampler holds OUT early and late
+// after each edge of STEP, JOIN averages the holds, and LATCH compares P - M with the
+// comparator's offset and a Gaussian draw of the decision noise. DC levels, the noise
+// elsewhere and the level servo, which is held during calibration, are left out.
 module rx_model import rx_params::*; #(
   parameter real STEP_NS = 0.1
 ) (
@@ -39,8 +43,20 @@ module rx_model import rx_params::*; #(
     return (cpd > 1.0e-12) ? 240.0e6 : 480.0e6;
   endfunction
 
+  // Input section, (R_DC + s R_H TAU_V) / (1 + s input_d1() + s^2 input_d2())
+  localparam real TAU_V = R_V * C_V;
+  localparam real R_DC = R_H + R_V;
+
   function automatic real c_t();
     return cpd + C_IN;
+  endfunction
+
+  function automatic real input_d1();
+    return TAU_V + c_t() * R_DC;
+  endfunction
+
+  function automatic real input_d2();
+    return c_t() * R_H * TAU_V;
   endfunction
 
   // Equalizer
@@ -75,15 +91,15 @@ module rx_model import rx_params::*; #(
 
   // Transimpedance |OUT / I_photo| at code and frequency, in Ohm
   function automatic real zt(input int code, input real f);
-    real tz, diode, input_pole, lna, equalizer, buffer;
+    real tz, diode, input_node, lna, equalizer, buffer;
     tz = tau_zero(code);
     diode = 1.0 / magnitude(1.0, 1.0 / (2.0 * PI * f_diode()), 0.0, f);
-    input_pole = R_IN / magnitude(1.0, R_IN * c_t(), 0.0, f);
+    input_node = magnitude(R_DC, R_H * TAU_V, 0.0, f) / magnitude(1.0, input_d1(), input_d2(), f);
     lna = A1 / magnitude(1.0, TAU_1, 0.0, f);
     equalizer = A2 * magnitude(1.0, tz, 0.0, f)
               / magnitude(1.0, tz / G_EQ + TAU_2, tz * TAU_2 / G_EQ, f);
     buffer = A3 / magnitude(1.0, B3_1, B3_2, f);
-    return diode * input_pole * lna * equalizer * buffer;
+    return diode * input_node * lna * equalizer * buffer;
   endfunction
 
   // Largest deviation from the 10 MHz gain over 200 kHz to 40 MHz, 40 points a decade
@@ -116,13 +132,13 @@ module rx_model import rx_params::*; #(
 
   // Signal path, one step every STEP_NS
   int  code;
-  real i_light [0:2], i_in [0:2], v_in [0:2], n1 [0:2], n2 [0:2], v_out [0:2];
+  real i_light [0:2], average [0:2], i_in [0:2], v_in [0:2], n1 [0:2], n2 [0:2], v_out [0:2];
   real light_in [0:2];
-  real tz;
+  real tz, sink;
 
   initial begin
     for (int k = 0; k < 3; k++) begin
-      light_in[k] = 0.0; i_light[k] = 0.0; i_in[k] = 0.0;
+      light_in[k] = 0.0; i_light[k] = 0.0; average[k] = 0.0; i_in[k] = 0.0;
       v_in[k] = 0.0; n1[k] = 0.0; n2[k] = 0.0; v_out[k] = 0.0;
     end
     out = 0.0;
@@ -134,6 +150,7 @@ module rx_model import rx_params::*; #(
     for (int k = 2; k > 0; k--) begin
       light_in[k] = light_in[k - 1];
       i_light[k] = i_light[k - 1];
+      average[k] = average[k - 1];
       i_in[k] = i_in[k - 1];
       v_in[k] = v_in[k - 1];
       n1[k] = n1[k - 1];
@@ -144,8 +161,17 @@ module rx_model import rx_params::*; #(
     light_in[0] = light;
     i_light[0] = section(1.0, 0.0, 0.0, 1.0, 1.0 / (2.0 * PI * f_diode()), 0.0,
                          light_in[0], light_in[1], light_in[2], i_light[1], i_light[2]);
-    i_in[0] = i_light[0] + ((cal_on === 1'b1 && step === 1'b1) ? I_STEP : 0.0);
-    v_in[0] = section(R_IN, 0.0, 0.0, 1.0, R_IN * c_t(), 0.0,
+
+    // DC restore
+    if (cal_on === 1'b1)
+      average[0] = average[1];
+    else
+      average[0] = section(1.0, 0.0, 0.0, 1.0, 1.0 / (2.0 * PI * F_HP), 0.0,
+                           i_light[0], i_light[1], i_light[2], average[1], average[2]);
+    sink = (average[0] > I_OS) ? average[0] - I_OS : 0.0;
+
+    i_in[0] = i_light[0] - sink + ((cal_on === 1'b1 && step === 1'b1) ? I_STEP : 0.0);
+    v_in[0] = section(R_DC, R_H * TAU_V, 0.0, 1.0, input_d1(), input_d2(),
                       i_in[0], i_in[1], i_in[2], v_in[1], v_in[2]);
     n1[0] = section(-A1, 0.0, 0.0, 1.0, TAU_1, 0.0,
                     v_in[0], v_in[1], v_in[2], n1[1], n1[2]);

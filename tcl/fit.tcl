@@ -172,3 +172,68 @@ proc fit::magnitude {numerator denominator f} {
     lassign [polynomial $denominator $w] dre dim
     return [expr {hypot($nre, $nim) / hypot($dre, $dim)}]
 }
+
+# Fits a first-order high-pass H(s) = g s / (s + 2 pi f_hp) to complex samples between f_lo
+# and f_hi, and returns g and f_hp in Hz. 1/H = 1/g + 2 pi f_hp / (g s) is linear in 1/g and
+# f_hp / g, and each sample's residual is scaled by |H| so that the fit weighs relative errors
+# and the deep low end does not dominate it.
+proc fit::high_pass {freqs reals imags f_lo f_hi} {
+    foreach name {freqs reals imags} {
+        foreach value [set $name] {
+            if {![string is double -strict $value]} { error "$name has a bad value '$value'" }
+        }
+    }
+    if {[llength $reals] != [llength $freqs] || [llength $imags] != [llength $freqs]} {
+        error "frequencies, real and imaginary parts differ in length"
+    }
+    if {$f_lo <= 0.0} { error "the band must start above 0 Hz" }
+
+    # Normal equations of 1 - H (x + y / jw) = 0, w in units of w0, x = 1/g, y = w_hp / (g w0)
+    set two_pi [expr {2.0 * acos(-1.0)}]
+    set w0 [expr {$two_pi * sqrt($f_lo * $f_hi)}]
+    set normal {{0.0 0.0} {0.0 0.0}}
+    set right {0.0 0.0}
+    set count 0
+    foreach f $freqs re $reals im $imags {
+        if {$f < $f_lo || $f > $f_hi} { continue }
+        set w [expr {$two_pi * $f / $w0}]
+        foreach row [list [list $re [expr {$im / $w}] 1.0] [list $im [expr {-$re / $w}] 0.0]] {
+            lassign $row p q target
+            lset normal 0 0 [expr {[lindex $normal 0 0] + $p * $p}]
+            lset normal 0 1 [expr {[lindex $normal 0 1] + $p * $q}]
+            lset normal 1 1 [expr {[lindex $normal 1 1] + $q * $q}]
+            lset right 0 [expr {[lindex $right 0] + $p * $target}]
+            lset right 1 [expr {[lindex $right 1] + $q * $target}]
+        }
+        incr count
+    }
+    if {$count < 2} { error "$count samples from $f_lo to $f_hi Hz, a high-pass needs 2" }
+    lset normal 1 0 [lindex $normal 0 1]
+
+    lassign [solve $normal $right] x y
+    if {$x == 0.0 || $y / $x <= 0.0} {
+        error "the samples are no high-pass: 1/H = $x + $y w0 / s"
+    }
+    return [list [expr {1.0 / $x}] [expr {$w0 * $y / $x / $two_pi}]]
+}
+
+# Fits the input node, C_T across R_H in series with R_V || C_V, to complex samples of its
+# impedance between f_lo and f_hi, and returns C_T, R_H, R_V and C_V. The impedance is
+# (n0 + n1 s) / (1 + d1 s + d2 s^2) with n0 = R_H + R_V, n1 = R_H tau_V,
+# d1 = tau_V + C_T n0 and d2 = C_T R_H tau_V, tau_V = R_V C_V.
+proc fit::input_section {freqs reals imags f_lo f_hi} {
+    lassign [rational $freqs $reals $imags 1 2 $f_lo $f_hi] numerator denominator
+    lassign $numerator n0 n1
+    lassign [lrange $denominator 1 2] d1 d2
+    set fitted "($n0 + $n1 s) / (1 + $d1 s + $d2 s^2)"
+    if {$n1 <= 0.0 || $d2 <= 0.0} { error "the samples are no input section: $fitted" }
+
+    set c_t [expr {$d2 / $n1}]
+    set tau_v [expr {$d1 - $c_t * $n0}]
+    set r_h [expr {$tau_v > 0.0 ? $n1 / $tau_v : 0.0}]
+    set r_v [expr {$n0 - $r_h}]
+    if {$r_h <= 0.0 || $r_v <= 0.0} {
+        error "the samples are no input section: $fitted gives R_H $r_h and R_V $r_v Ohm"
+    }
+    return [list $c_t $r_h $r_v [expr {$tau_v / $r_v}]]
+}

@@ -1,6 +1,6 @@
 # Numbers of the C_eq bank, read by the schematic writer and by the layout script
 
-set cmin_ff 1200.0
+set cmin_ff 1278.0
 set ratio 1.065
 set cells 31
 set area_ff 1.5

@@ -60,14 +60,14 @@ C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=RSTH}
 C {lab_pin.sym} 2120 -30 0 1 {name=l30 lab=FS}
 C {lab_pin.sym} 2120 30 0 1 {name=l31 lab=TAIL}
 C {lab_pin.sym} 2120 0 0 1 {name=l32 lab=VSSA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MA l=1u w=2.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {V_B side, 5 fingers against 4, so IN settles about 8 mV above V_B and the sink is off in the dark} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MA l=1u w=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {V_B side, 8 fingers against 4, so the loop leaves nU_T ln 2 over R_in at IN, about 1 uA at -40 C, where the input stage keeps its THD} 40 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 300 0 0 {name=l33 lab=VB}
 C {lab_pin.sym} 20 270 0 1 {name=l34 lab=DA}
 C {lab_pin.sym} 20 330 0 1 {name=l35 lab=TAIL}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VSSA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MB l=1u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {IN side, 2 um2 of gate keeps the load on IN under 10 fF} 340 340 0 0 0.2 0.2 {}
+T {IN side, 2 um2 of gate keeps the load on IN small} 340 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 300 0 0 {name=l37 lab=IN}
 C {lab_pin.sym} 320 270 0 1 {name=l38 lab=OO}
 C {lab_pin.sym} 320 330 0 1 {name=l39 lab=TAIL}

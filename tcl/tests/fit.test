@@ -83,4 +83,58 @@ test magnitude-1.1 {a pole at its corner is 3 dB down} -body {
     near [fit::magnitude {2.0} [list 1.0 [expr {1.0 / (2.0 * $pi * 1e6)}]] 1e6] [expr {2.0 / sqrt(2.0)}] 1e-12
 } -result ok
 
+test high_pass-1.1 {16.5 kOhm passband with its corner at 1.8 kHz} -body {
+    set tau [expr {1.0 / (2.0 * $pi * 1.8e3)}]
+    lassign [response [list 0.0 [expr {16.5e3 * $tau}]] [list 1.0 $tau] 1.0 1e6] freqs reals imags
+    lassign [fit::high_pass $freqs $reals $imags 10.0 1e5] gain f_hp
+    list [near $gain 16.5e3 1e-6] [near $f_hp 1.8e3 1e-6]
+} -result {ok ok}
+
+test high_pass-1.2 {finite DC gain and a second pole move the corner only a little} -body {
+    set w_hp [expr {2.0 * $pi * 1.8e3}]
+    set w_z [expr {2.0 * $pi * 0.5}]
+    set w_2 [expr {2.0 * $pi * 200e3}]
+    set numerator [list [expr {16.5e3 * $w_z / $w_hp}] [expr {16.5e3 / $w_hp}]]
+    set denominator [list 1.0 [expr {1.0 / $w_hp + 1.0 / $w_2}] [expr {1.0 / ($w_hp * $w_2)}]]
+    lassign [response $numerator $denominator 1.0 1e6] freqs reals imags
+    near [lindex [fit::high_pass $freqs $reals $imags 10.0 1e5] 1] 1.8e3 0.05
+} -result ok
+
+test high_pass-1.3 {no samples} -body {
+    fit::high_pass {} {} {} 10.0 1e5
+} -returnCodes error -match glob -result {0 samples from 10.0 to 1e5 Hz*}
+
+test high_pass-1.4 {garbled samples} -body {
+    fit::high_pass {100 1000 10000} {0.5 {} 1.0} {0.5 0.5 0.1} 10.0 1e5
+} -returnCodes error -match glob -result {reals has a bad value*}
+
+test high_pass-1.5 {a low-pass is refused} -body {
+    lassign [response {1.0} [list 1.0 [expr {1.0 / (2.0 * $pi * 1.8e3)}]] 1.0 1e6] freqs reals imags
+    fit::high_pass $freqs $reals $imags 10.0 1e5
+} -returnCodes error -match glob -result {the samples are no high-pass*}
+
+# Impedance of C_T across R_H in series with R_V || C_V
+proc input_node {c_t r_h r_v c_v} {
+    set tau_v [expr {$r_v * $c_v}]
+    set r_dc [expr {$r_h + $r_v}]
+    return [list [list $r_dc [expr {$r_h * $tau_v}]] \
+        [list 1.0 [expr {$tau_v + $c_t * $r_dc}] [expr {$c_t * $r_h * $tau_v}]]]
+}
+
+test input_section-1.1 {15 kOhm into V_B's node, 1.7 kOhm with 10 pF, 0.62 pF at IN} -body {
+    lassign [response {*}[input_node 0.62e-12 15e3 1.7e3 10e-12] 1e5 1e9] freqs reals imags
+    lassign [fit::input_section $freqs $reals $imags 1e6 60e6] c_t r_h r_v c_v
+    list [near $c_t 0.62e-12 1e-6] [near $r_h 15e3 1e-6] [near $r_v 1.7e3 1e-6] [near $c_v 10e-12 1e-6]
+} -result {ok ok ok ok}
+
+test input_section-1.2 {a plain input pole leaves V_B's node undetermined} -body {
+    lassign [response {16.6e3} {1.0 3.652e-8} 1e5 1e9] freqs reals imags
+    fit::input_section $freqs $reals $imags 1e6 60e6
+} -returnCodes error -match glob -result {singular system*}
+
+test input_section-1.3 {a resistance that rises with frequency is refused} -body {
+    lassign [response {*}[input_node 0.62e-12 17e3 -1e3 10e-12] 1e5 1e9] freqs reals imags
+    fit::input_section $freqs $reals $imags 1e6 60e6
+} -returnCodes error -match glob -result {the samples are no input section*}
+
 ::tcltest::cleanupTests
