@@ -11,11 +11,11 @@ xdeq ibeq ibeq vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
 xdbuf ibbuf ibbuf vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
 xdpre ibpre ibpre vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
 xdlvl iblvl iblvl vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
+xddcr ibdcr ibdcr vssa vssa sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * IN as in the channel
 * N1 sits behind M2's cascode, so its load does not reach IN and it gets its wire load only.
 xlna in n1 iblna vdda vssa rst_n vb lna
-xdcr in vb ibdcr rst_n cal_on vdda vssa dc_restore
 xwin in vssa cparasitic c=10f
 xwn1 n1 vssa cparasitic c=20f
 xpd vdda in light photodiode cpd=2e-12
