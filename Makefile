@@ -162,12 +162,17 @@ light_summary = for run in $(3); do \
   echo "$$run: $$(cat $(1)/$$run/spec/$(2)/*/command.log $(1)/$$run.time 2>/dev/null | tr '\n' ' ')"; \
   done > $(1)/summary.txt; cat $(1)/summary.txt
 
+# light_record NAME, BENCH, RUNS: build/NAME emptied, the tree, make NAME-RUN for each run, the summary
+define light_record
+rm -rf build/$(1)
+mkdir -p build/$(1)
+$(call light_tree,build/$(1))
+$(MAKE) $(addprefix $(subst _,-,$(1))-,$(3))
+$(call light_summary,build/$(1),$(2),$(3))
+endef
+
 light-powerup: all layout
-	rm -rf build/light_powerup
-	mkdir -p build/light_powerup
-	$(call light_tree,build/light_powerup)
-	$(MAKE) $(addprefix light-powerup-,$(LIGHT_POWERUP_RUNS))
-	$(call light_summary,build/light_powerup,powerup,$(LIGHT_POWERUP_RUNS))
+	$(call light_record,light_powerup,powerup,$(LIGHT_POWERUP_RUNS))
 
 light-powerup-%:
 	@mkdir -p build/light_powerup
@@ -177,11 +182,7 @@ light-powerup-%:
 # Recorded outside CI: light steps of 50 uA on and off after a calibration in the dark at tt, both
 # diodes, through bench/light_step.toml
 light-step: all layout
-	rm -rf build/light_step
-	mkdir -p build/light_step
-	$(call light_tree,build/light_step)
-	$(MAKE) $(addprefix light-step-,$(LIGHT_DIODES))
-	$(call light_summary,build/light_step,light_step,$(LIGHT_DIODES))
+	$(call light_record,light_step,light_step,$(LIGHT_DIODES))
 
 light-step-%:
 	@mkdir -p build/light_step

@@ -292,3 +292,15 @@ proc calibrate {title release stop {supply "{vdd}"} {light 0}} {
     }
     return $result
 }
+
+# A calibration's code against the flattest code of the same channel in the dark: prints the code,
+# the flattest code, the distance and the flatness at the code
+proc code_figures {title calibration} {
+    set code [dict get $calibration code]
+    set sweep [search_codes $title [list $code]]
+    set best [best_of $sweep]
+    figure code $code
+    figure best_code $best
+    figure code_error_lsb [expr {abs($code - $best)}]
+    figure flatness_db [dict get $sweep $code flat]
+}

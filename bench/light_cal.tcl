@@ -3,11 +3,4 @@ source [file join [file dirname [info script]] common.tcl]
 
 # Released a quarter period after a rising clock edge, as in bench/receiver.tcl
 set calibration [calibrate "calibration under 2 uA of light, cpd $cpd" 212.5e-9 5.6e-6 "{vdd}" 2e-6]
-set code [dict get $calibration code]
-
-set sweep [search_codes "code search in the dark, cpd $cpd" [list $code]]
-set best [best_of $sweep]
-figure code $code
-figure best_code $best
-figure code_error_lsb [expr {abs($code - $best)}]
-figure flatness_db [dict get $sweep $code flat]
+code_figures "code search in the dark, cpd $cpd" $calibration

@@ -13,22 +13,15 @@ set supply "pwl(0 0 $ramp {vdd})"
 set title "calibration after a supply ramp, cpd $cpd"
 if {$light != 0} { append title ", $light A of light" }
 set calibration [calibrate $title $release [expr {$release + 5.3e-6}] $supply $light]
-set code [dict get $calibration code]
-
-set sweep [search_codes "code search, cpd $cpd" [list $code]]
-set best [best_of $sweep]
-figure code $code
-figure best_code $best
-figure code_error_lsb [expr {abs($code - $best)}]
+code_figures "code search, cpd $cpd" $calibration
 figure cal_time_us [expr {[dict get $calibration cal_time] * 1e6}]
-figure flatness_db [dict get $sweep $code flat]
 
 if {$light == 0} { exit 0 }
 
 # State at release under light
 # The calibration deck saves none of the DC restore's nodes, so the ramp is run again up to the
 # release without the sequencer, its reset outputs on static sources (code 16, controls low).
-set sink @n.xrx.xdcr.xms.nsg13_lv_nmos
+set sink [find_mos dc_restore G {X SS}]
 set text [deck_head "supply ramp up to reset release, cpd $cpd, $light A of light" $supply]
 append text [channel] [diode $light]
 append text [string map [list [reset_released] "vrst rstsrc 0 0\nrrst rstsrc rst_n 300\n"] [idle_controls]]
