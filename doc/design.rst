@@ -66,8 +66,20 @@ costs headroom, so they take their 20 uA from a V_GS/R loop: M1C (4/2 um)
 sets its own V_GS across RC (rppd, about 31 kOhm), and M2C closes the loop
 through a PMOS mirror. That current falls a little at hot where the
 constant-gm current rises, and stays between 16 and 21 uA over the corners
-and crossings. Each loop has its own start-up device, and bias_startup shows
-both within 5 % after a supply ramp.
+and crossings.
+
+Each loop has its own start-up device, an NMOS whose gate a weak PMOS pulls up
+with the supply and which pulls the loop's PMOS diode down. It lets go once the
+node that its own pull lifts through the mirror is up: MS3 pulls PG down and MS2
+watches NG, and MS6 pulls CC down and MS5 watches CB. CA, below M2C, cannot serve
+as that node, because with CC held near ground M2C passes no current into RC,
+and at -40 C no leakage pulls the start-up gate down instead. bias_startup
+shows both currents within 5 % of their final values after a 1 us ramp. The
+bias_ramp rows take ramps of 20 and 100 us at -40 C with 1.08 and 1.32 V and
+hold both currents to their 1 us values and both start-up gates below 100 mV,
+and ``make bias-ramps`` (doc/bias_ramps.rst) does the same for ramps from 10 ns
+to 100 us at every process and passive corner of the sign-off corners and
+crossings, at 1.08, 1.2 and 1.32 V and at -40, 27 and 105 C.
 
 Level servo
 -----------
@@ -574,7 +586,9 @@ most 0.2 ns steps, which moves a held tail by about 2 % against 0.1 ns, and
        for .ac (the step source's with Tian's probe on a cut copy of the
        cell, bench/step_loop.tcl)
    * - bias_startup
-     - the bias from a supply ramp
+     - the bias from a 1 us supply ramp
+   * - bias_ramp
+     - the bias from a slow supply ramp beside a copy on a 1 us ramp
    * - model
      - block runs that fit the channel model, the model's calibration and a
        10 MHz tone in Icarus, then the transistors at the model's code

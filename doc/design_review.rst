@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work began (findings F1 to F10), and a
 second reading of the plan added six cases (C1 to C6). The first circuit was
 then reviewed as built (R1 to R9), and the second circuit and the changes
-planned after it were reviewed too (R10 to R19). Each row below gives the failing case in
+planned after it were reviewed too (R10 to R19). B1 was found later in the
+built bias cell. Each row below gives the failing case in
 short, its severity, what the design does about it and the run that shows
 where it stands. "Open" rows are on signoff/pending.
 
@@ -330,6 +331,13 @@ where it stands. "Open" rows are on signoff/pending.
        from .op and .ac on the THD bench; the calibration at the crossings
        stays in ``make crossings``.
      - CPU time printed by .ci/run.
+   * - B1
+     - At -40 C a VDDA ramp of 2 us or slower latches the V_GS/R loop at
+       four to eleven times its current.
+     - channel dead cold
+     - MS5 senses CB, which the start-up pull lifts, not CA, which it
+       holds low.
+     - bias_ramp rows, ``make bias-ramps``.
 
 The design moved away from the plan in these places, each for a reason
 recorded in doc/failures.rst: the equalizer has no cascode and its bleed and

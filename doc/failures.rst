@@ -1264,3 +1264,33 @@ with the same ramp (build/explore/dcr/pw.py):
 None is taken. The mend is an integrator whose capacitor holds the sink off at
 power-up (referred to VDDA at the second stage's input rather than across it),
 with a second stage of low gain, and it is on signoff/pending.
+
+Bias start-up from slow supply ramps
+------------------------------------
+
+At -40 C a slow VDDA ramp left the V_GS/R loop latched at 4.3 to 11.4 times
+its current, with CC about 55 mV above ground and the start-up device MS6
+still on. With the cell as it was, the bias_ramp bench over the corners of
+``make bias-ramps`` latched at -40 C for every ramp from 2 us up with slow
+devices and from 5 us up at every process corner (IBEQ 90.8 against 18.2 uA
+at slow_cold and 1.08 V), and never at 27 or 105 C or with a 10 ns or 1 us
+ramp, which is why bias_startup, whose only ramp is 1 us, passed at every
+corner and crossing. A plain .op of the old cell at -40 C landed in the same
+state with tt devices at 1.08 and 1.32 V and with slow_cold's at 1.32 V. In
+the channel at slow_cold, 2 us after a 20 us ramp, CC sat at 55 mV and N2 at
+0.16 V against 0.72 V.
+
+MS6 pulls CC down, and CC is M2C's drain, so M2C passes no current into RC,
+CA stays near ground, and MS5, whose gate was CA, never pulled SU2 down.
+MS5's gate is now CB, which M4C lifts as soon as MS6 pulls CC down, the way
+MS2 watches NG in the beta multiplier. The latched state then has CB at VDDA
+and cannot hold, and the .op at those points lands on the working state. No
+device changed size.
+
+The bias_ramp rows and ``make bias-ramps`` show both currents at their 1 us
+values and both start-up gates below 6 mV for every ramp from 10 ns to
+100 us. The 1 us start-up of the V_GS/R current at tt went from 0.95 to
+1.00 us. In the channel at slow_cold after a 20 us ramp, CC and N2 are then
+at their operating points, but IN still sits about 0.5 V below V_B 200 us
+after the ramp, at tt too, from the DC restore cell's power-up (the
+powerup_calibration row on signoff/pending).

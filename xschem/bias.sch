@@ -138,10 +138,10 @@ C {lab_pin.sym} 1820 900 0 1 {name=lcMS4b lab=VDDA}
 T {always-on weak pull-up} 1850 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MS5 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=lcMS5d lab=SU2}
-C {lab_pin.sym} -20 1200 0 0 {name=lcMS5g lab=CA}
+C {lab_pin.sym} -20 1200 0 0 {name=lcMS5g lab=CB}
 C {lab_pin.sym} 20 1230 0 1 {name=lcMS5s lab=VSSA}
 C {lab_pin.sym} 20 1200 0 1 {name=lcMS5b lab=VSSA}
-T {holds SU2 low once CA is up} 50 1120 0 0 0.2 0.2 {}
+T {holds SU2 low once CB is up (CA stays low while MS6 holds CC)} 50 1120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1200 0 0 {name=MS6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1170 0 1 {name=lcMS6d lab=CC}
 C {lab_pin.sym} 340 1200 0 0 {name=lcMS6g lab=SU2}

@@ -229,7 +229,8 @@ Tcl tests, and then `signoff run` on signoff/ceq_bank.toml, eq.toml, lna.toml an
 .ci/run prints its wall time and its CPU time (user and system) at the end.
 
 Longer runs are make targets whose results are recorded in doc/: `make crossings`, `make mismatch`,
-`make diode-scan`, `make decision-yield`, `make light-powerup`, `make light-step` and `make light-plot`. `make model-params` writes the model's typical parameters
+`make diode-scan`, `make decision-yield`, `make light-powerup`, `make light-step`, `make light-plot`
+and `make bias-ramps`. `make model-params` writes the model's typical parameters
 (model/rx_params_tt.sv), `make model-records` runs the model over diodes, temperature and a PRBS-7
 pattern, and `make datasheet` writes doc/datasheet.rst from a sign-off build, those records and
 doc/decision_yield.rst.
