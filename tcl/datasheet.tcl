@@ -1131,7 +1131,7 @@ proc noise {} {
         set code [log_figure $folder $figures best_code]
 
         # The bench writes the density in A/rtHz, and integrating it again must give the printed figure.
-        set data [file join $folder inoise.txt]
+        set data [file join $folder innoise.txt]
         lassign [measure::read_columns $data] freqs density
         set check [expr {[measure::integrate_noise $freqs $density 1e6 80e6] * 1e9}]
         if {abs($check - $integrated) > 0.01 * $integrated} {

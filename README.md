@@ -29,19 +29,14 @@ keeps its transimpedance and flatness from the dark to 50 uA of average light.
 ## Results
 
 The sign-off table below is `spec/table.md` of `signoff run signoff/receiver.toml`, run by
-`bash .ci/run` on a clean clone of commit 89c8528 (21 minutes of wall time on 8 cores, 121
-CPU-minutes: 7184 s user and 83 s system). It gives the worst figure of each row over the three
-corners, both diodes and, where a row asks, 10 mismatch samples. The input stage, the equalizer
-and the C_eq bank are simulated from their extracted layouts in every transistor row, and the
-other blocks, the DC restore cell among them, from their schematics. The three drawn blocks passed
-DRC, LVS and their own rows (SIGNOFF PASS each), and the four planted faults of the receiver were
-caught. That run ended SIGNOFF FAIL on one item besides the listed power-up row: the step
-source's loop bench at slow_cold, whose deck then carried the DC restore cell at IN and whose
-operating point fell back to a transient, which the bench counts as a failure. The bench is back
-on its earlier deck (step_source_stability 132, 114 and 78.5 degrees at slow_cold, tt and
-fast_hot from signoff sim), and the commit after it was run through `bash .ci/run` again; the
-per-corner table further down is from the earlier sign-off of commit 756436c, before the DC
-restore cell.
+`bash .ci/run` on a clean clone of commit 0bc6d4d (25 minutes of wall time on 8 cores, 144
+CPU-minutes: 8534 s user and 91 s system, with a model run sharing the machine). It gives the
+worst figure of each row over the three corners, both diodes and, where a row asks, 10 mismatch
+samples. The input stage, the equalizer and the C_eq bank are simulated from their extracted
+layouts in every transistor row, and the other blocks, the DC restore cell among them, from their
+schematics. The three drawn blocks passed DRC, LVS and their own rows (SIGNOFF PASS each), and
+the four planted faults of the receiver were caught. The receiver ended SIGNOFF OPEN, because its
+one failing row, the dark power-up, is on the pending list.
 
 Inside the specification's ranges these cases miss and stay on [signoff/pending](signoff/pending),
 each after recorded attempts in doc/failures.rst: the dark power-up at slow_cold with the DC
@@ -53,21 +48,21 @@ and THD, are printed and missed.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Mid-band transimpedance at 10 MHz, 2.0 pF diode, calibrated code | at least 79 | 81.092 | dBOhm | fast_hot cpd=2e-12 | 81.092 | 81.772 | met on the schematic |
-| -3 dB bandwidth after calibration, 2.0 pF diode | at least 80 | 94.905 | MHz | fast_hot cpd=2e-12 | 94.905 | 97.686 | met on the schematic |
+| -3 dB bandwidth after calibration, 2.0 pF diode | at least 80 | 94.904 | MHz | fast_hot cpd=2e-12 | 94.904 | 97.686 | met on the schematic |
 | Largest deviation from the 10 MHz gain, 200 kHz to 40 MHz, at the calibrated code, either diode | at most 0.8 | 0.46871 | dB | fast_hot cpd=5.2e-13 | 0.23311 | 0.46871 | met on the schematic |
 | The same deviation at the code that reset leaves, printed only | no limit | 2.8627 | dB | tt cpd=5.2e-13 | 2.8008 | 3.8317 | measured on the schematic (stretch) |
-| Flatness at the best of all 32 codes, under mismatch, either diode | at most 0.8 | 0.52497 | dB | tt cpd=2e-12 sample 2 | 0.36972 | 0.52497 | met on the schematic |
+| Flatness at the best of all 32 codes, under mismatch, either diode | at most 0.8 | 0.52497 | dB | tt cpd=2e-12 sample 2 | 0.36973 | 0.52497 | met on the schematic |
 | Calibration done after reset release, 20 MHz clock, whole circuit on transistors | at most 6 | 5.0396 | us | tt cpd=5.2e-13 | 5.0396 | 5.0396 | met on the schematic |
-| Input-referred noise, 1 to 80 MHz, 105 C, 2.0 pF diode, no photocurrent, code held at the best of 32 (.noise) | at most 40 | 25.956 | nA | fast_hot cpd=2e-12 temp=105 | 25.499 | 25.956 | met on the schematic |
-| Stretch: input-referred noise, 1 to 80 MHz, 105 C | at most 25 | 25.956 | nA | fast_hot cpd=2e-12 temp=105 | 25.499 | 25.956 | missed on the schematic (stretch) |
-| THD for 2 uA peak-to-peak photocurrent at 10 MHz, 2.0 pF diode | at most -36 | -37.208 | dB | slow_cold cpd=2e-12 | -44.771 | -37.208 | met on the schematic |
-| Stretch: THD for 2 uA peak-to-peak at 10 MHz | at most -42 | -37.208 | dB | slow_cold cpd=2e-12 | -44.771 | -37.208 | missed on the schematic (stretch) |
+| Input-referred noise, 1 to 80 MHz, 105 C, 2.0 pF diode, no photocurrent, code held at the best of 32 (.noise) | at most 40 | 25.955 | nA | fast_hot cpd=2e-12 temp=105 | 25.499 | 25.955 | met on the schematic |
+| Stretch: input-referred noise, 1 to 80 MHz, 105 C | at most 25 | 25.955 | nA | fast_hot cpd=2e-12 temp=105 | 25.499 | 25.955 | missed on the schematic (stretch) |
+| THD for 2 uA peak-to-peak photocurrent at 10 MHz, 2.0 pF diode | at most -36 | -37.208 | dB | slow_cold cpd=2e-12 | -44.77 | -37.208 | met on the schematic |
+| Stretch: THD for 2 uA peak-to-peak at 10 MHz | at most -42 | -37.208 | dB | slow_cold cpd=2e-12 | -44.77 | -37.208 | missed on the schematic (stretch) |
 | Supply power with calibration idle, from a transient | at most 6.2 | 3.2954 | mW | tt cpd=2e-12 | 3.2954 | 3.2954 | met on the schematic |
 | The sweep finds the best code, and the comparator decides correctly two codes below and two codes above it | at least 1 | 1 |  | tt cpd=5.2e-13 | 1 | 1 | met on the schematic |
 | Distance of the calibrated code from the best code of a 32-code sweep, either diode | at most 1 | 1 | LSB | tt cpd=2e-12 | 0 | 1 | met on the schematic |
 | Input-referred offset of the sampler, preamplifier and latch after auto-zero, under mismatch | at most 150 | 90 | uV | tt sample 10 | 10 | 90 | met on the schematic |
 | Phase margin of the unity-gain buffer loop with the 2 pF ADC load | at least 50 | 64.549 | deg | slow_cold | 64.549 | 76.059 | met on the schematic |
-| Phase margin of the calibration step source's regulation loop, loaded by IN as in the channel | at least 50 |  | deg |  |  |  | not measured |
+| Phase margin of the calibration step source's regulation loop, loaded by IN as in the channel | at least 50 | 78.528 | deg | fast_hot | 78.528 | 131.99 | met on the schematic |
 | Beta-multiplier current within 5 % of its final value after the supply ramp, from all nodes at zero | at most 2 | 1.265 | us | slow_cold | 1.0005 | 1.265 | met on the schematic |
 | Mid-band transimpedance of the real-number model against the transistors at the same corner | at most 0.5 | 0.2598 | dB | slow_cold cpd=2e-12 | 0.11405 | 0.2598 | met on the schematic |
 | Failures of the self-checking sequencer bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -77,32 +72,35 @@ and THD, are printed and missed.
 | Worst hold slack at the slow and fast corners with a 5 % derate | at least 0 | 0.118 | ns | tt | 0.118 | 0.118 | met |
 | Mid-band transimpedance of the real-number model at 10 MHz, 2.0 pF diode, at the code that the model calibrates to, with parameters from the corner's block runs | at least 79 | 80.566 | dBOhm | fast_hot cpd=2e-12 | 80.566 | 82.032 | met on the schematic |
 | Phase margin of the level servo that holds N2, loaded as in the channel | at least 50 | 97.309 | deg | tt | 97.309 | 98.722 | met on the schematic |
-| Transimpedance at 10 MHz with 2, 20 and 50 uA of average light against the dark figure, at the flattest dark code, either diode | at most 1 | 0.7624 | dB | slow_cold cpd=5.2e-13 | 0.5914 | 0.7624 | met on the schematic |
-| Flatness with 0, 2, 20 and 50 uA of average light at the flattest dark code, either diode | at most 0.8 | 0.529 | dB | tt cpd=5.2e-13 | 0.29127 | 0.529 | met on the schematic |
+| Transimpedance at 10 MHz with 2, 20 and 50 uA of average light against the dark figure, at the flattest dark code, either diode | at most 1 | 0.7624 | dB | slow_cold cpd=5.2e-13 | 0.59139 | 0.7624 | met on the schematic |
+| Flatness with 0, 2, 20 and 50 uA of average light at the flattest dark code, either diode | at most 0.8 | 0.52899 | dB | tt cpd=5.2e-13 | 0.29127 | 0.52899 | met on the schematic |
 | Code after a calibration under 2 uA of constant average light against the flattest code in the dark, either diode | at most 1 | 1 | LSB | tt cpd=5.2e-13 | 1 | 1 | met on the schematic |
 | THD for 2 uA peak-to-peak photocurrent at 10 MHz on 20 uA of average light, 2.0 pF diode, at the flattest dark code | at most -36 | -37.236 | dB | slow_cold cpd=2e-12 | -48.418 | -37.236 | met on the schematic |
 | Phase margin of the DC restore loop with 2 and 50 uA of average light, IN loaded as in the channel | at least 50 | 81.118 | deg | slow_cold cpd=2e-12 | 81.118 | 88.084 | met on the schematic |
 | Crossover of the DC restore loop with 2 and 50 uA of average light, a decade and more below the 200 kHz where the flatness band starts | at most 5 | 3.3656 | kHz | slow_cold cpd=5.2e-13 | 2.2074 | 3.3656 | met on the schematic |
 | In the dark the sink is off and the DC restore loop gain stays below 1 at every frequency | at most 0 | -54.776 | dB | fast_hot cpd=5.2e-13 | -93.35 | -54.776 | met on the schematic |
 | N2's margin to the top of the buffer's input range: the least V_DS - V_DSAT of the buffer's input pair at the calibrated code, which must stay saturated | at least 0 | 0.30273 | V | fast_hot cpd=5.2e-13 | 0.30273 | 0.5949 | met on the schematic |
-| The equalizer's output device M3 stays saturated with N2 held by the level servo: its least V_DS - V_DSAT at the calibrated code | at least 0 | 0.14187 | V | fast_hot cpd=5.2e-13 | 0.14187 | 0.16833 | met on the schematic |
-| The buffer's output PMOS stays saturated with OUT at N2's level: its least V_DS - V_DSAT at the calibrated code | at least 0 | 0.14717 | V | fast_hot cpd=5.2e-13 | 0.14717 | 0.24318 | met on the schematic |
+| The equalizer's output device M3 stays saturated with N2 held by the level servo: its least V_DS - V_DSAT at the calibrated code | at least 0 | 0.14188 | V | fast_hot cpd=5.2e-13 | 0.14188 | 0.16833 | met on the schematic |
+| The buffer's output PMOS stays saturated with OUT at N2's level: its least V_DS - V_DSAT at the calibrated code | at least 0 | 0.14716 | V | fast_hot cpd=5.2e-13 | 0.14716 | 0.24318 | met on the schematic |
 | The flattest code keeps two codes of the bank to spare at either end, either diode | at least 2, at most 29 | 2 |  | slow_cold cpd=5.2e-13 | 2 | 29 | met on the schematic |
-| The sink and its cascode stay saturated with 2 uA of average photocurrent: least \|V_DS\| - V_DSAT at the calibrated code | at least 0 | 0.038004 | V | slow_cold cpd=5.2e-13 | 0.038004 | 0.053191 | met on the schematic |
+| The sink and its cascode stay saturated with 2 uA of average photocurrent: least \|V_DS\| - V_DSAT at the calibrated code | at least 0 | 0.038004 | V | slow_cold cpd=5.2e-13 | 0.038004 | 0.053189 | met on the schematic |
 | Flatness at the code calibrated in the dark, taken with 2 uA of average photocurrent, either diode | at most 0.8 | 0.4885 | dB | tt cpd=5.2e-13 | 0.2563 | 0.4885 | met on the schematic |
-| One code's tail at the decision over the comparator offset limit plus 3 sigma of noise, an estimate from .noise (OUT through each hold's RC, kT/C and the preamplifier), either diode | at least 1 | 1.2161 |  | tt cpd=5.2e-13 | 1.2161 | 2.9573 | met on the schematic |
-| Flatness at the flattest code found at -40 C, taken at 105 C, and the other way round, either diode | at most 0.8 | 0.53619 | dB | tt cpd=2e-12 | 0.47899 | 0.53619 | met on the schematic |
+| One code's tail at the decision over the comparator offset limit plus 3 sigma of noise, an estimate from .noise (OUT through each hold's RC, kT/C and the preamplifier), either diode | at least 1 | 1.2161 |  | tt cpd=5.2e-13 | 1.2161 | 2.9777 | met on the schematic |
+| Flatness at the flattest code found at -40 C, taken at 105 C, and the other way round, either diode | at most 0.8 | 0.5362 | dB | tt cpd=2e-12 | 0.47899 | 0.5362 | met on the schematic |
 | Code after a 1 us VDDA ramp from zero with RST_N released 2 us later, against the flattest code, 0.52 pF diode | at most 1 | 29 | LSB | slow_cold cpd=5.2e-13 | 29 | 29 | missed on the schematic |
-| The V_GS / R current that biases the equalizer and the buffer within 5 % of its final value after the supply ramp, from all nodes at zero | at most 2 | 0.96566 | us | slow_cold | 0.78192 | 0.96566 | met on the schematic |
+| The V_GS / R current that biases the equalizer and the buffer within 5 % of its final value after the supply ramp, from all nodes at zero | at most 2 | 1.0011 | us | tt | 0.78992 | 1.0011 | met on the schematic |
+| The V_GS / R current after a 20 and a 100 us VDDA ramp from zero against its value after a 1 us ramp, at -40 C with 1.08 and 1.32 V | at most 5 | 0 | % | tt ramp=2e-05 temp=-40 vdd=1.08 | 0 | 0 | met on the schematic |
+| The beta-multiplier current after a 20 and a 100 us VDDA ramp from zero against its value after a 1 us ramp, at -40 C with 1.08 and 1.32 V | at most 5 | 0 | % | tt ramp=2e-05 temp=-40 vdd=1.08 | 0 | 0 | met on the schematic |
+| The highest gate of the two start-up devices after those ramps and after the 1 us ramp, at -40 C with 1.08 and 1.32 V: every start-up device has let go | at most 100 | 4.8372 | mV | tt ramp=2e-05 temp=-40 vdd=1.32 | 2.6354 | 4.8372 | met on the schematic |
 | THD for 2 uA peak-to-peak photocurrent at 10 MHz, 2.0 pF diode, at 1.08 V and 105 C | at most -36 | -39.895 | dB | slow_cold cpd=2e-12 temp=105 vdd=1.08 vddd=1.08 | -43.094 | -39.895 | met on the schematic |
-| The buffer's input pair saturated at 1.08 V and 105 C in the dark: least V_DS - V_DSAT at the flattest code | at least 0 | 0.28989 | V | fast_hot cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 0.28989 | 0.41801 | met on the schematic |
+| The buffer's input pair saturated at 1.08 V and 105 C in the dark: least V_DS - V_DSAT at the flattest code | at least 0 | 0.28988 | V | fast_hot cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 0.28988 | 0.41801 | met on the schematic |
 | The buffer's output PMOS saturated at 1.08 V and 105 C in the dark: least V_DS - V_DSAT at the flattest code | at least 0 | 0.15366 | V | fast_hot cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 0.15366 | 0.18023 | met on the schematic |
-| The equalizer's M3 saturated at 1.08 V and 105 C in the dark: least V_DS - V_DSAT at the flattest code | at least 0 | 0.056728 | V | fast_hot cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 0.056728 | 0.10483 | met on the schematic |
-| The sink and its cascode saturated at 1.08 V and 105 C in the dark: least V_DS - V_DSAT at the flattest code | at least 0 | 0.037629 | V | slow_cold cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 0.037629 | 0.041353 | met on the schematic |
-| Output resistance of the sink and its cascode over R_eq at 1.08 V and 105 C in the dark, from their operating point | at least 20 | 22.013 |  | slow_cold cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 22.013 | 38.735 | met on the schematic |
-| Flatness at the sweep's flattest code at 1.08 V and 105 C, either diode | at most 0.8 | 0.78566 | dB | slow_cold cpd=2e-12 temp=105 vdd=1.08 vddd=1.08 | 0.28874 | 0.78566 | met on the schematic |
-| The equalizer's sink and its cascode saturated at 1.08 V and 105 C with 2 uA of average light: least \|V_DS\| - V_DSAT at the flattest dark code | at least 0 | 0.010054 | V | slow_cold cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 0.010054 | 0.038809 | met on the schematic |
-| Flatness at the flattest dark code at 1.08 V and 105 C with 2 uA of average light, either diode | at most 0.8 | 0.7959 | dB | slow_cold cpd=2e-12 temp=105 vdd=1.08 vddd=1.08 | 0.24906 | 0.7959 | met on the schematic |
+| The equalizer's M3 saturated at 1.08 V and 105 C in the dark: least V_DS - V_DSAT at the flattest code | at least 0 | 0.05673 | V | fast_hot cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 0.05673 | 0.10483 | met on the schematic |
+| The sink and its cascode saturated at 1.08 V and 105 C in the dark: least V_DS - V_DSAT at the flattest code | at least 0 | 0.037629 | V | slow_cold cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 0.037629 | 0.04135 | met on the schematic |
+| Output resistance of the sink and its cascode over R_eq at 1.08 V and 105 C in the dark, from their operating point | at least 20 | 22.013 |  | slow_cold cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 22.013 | 38.738 | met on the schematic |
+| Flatness at the sweep's flattest code at 1.08 V and 105 C, either diode | at most 0.8 | 0.78566 | dB | slow_cold cpd=2e-12 temp=105 vdd=1.08 vddd=1.08 | 0.28876 | 0.78566 | met on the schematic |
+| The equalizer's sink and its cascode saturated at 1.08 V and 105 C with 2 uA of average light: least \|V_DS\| - V_DSAT at the flattest dark code | at least 0 | 0.010055 | V | slow_cold cpd=5.2e-13 temp=105 vdd=1.08 vddd=1.08 | 0.010055 | 0.038807 | met on the schematic |
+| Flatness at the flattest dark code at 1.08 V and 105 C with 2 uA of average light, either diode | at most 0.8 | 0.7959 | dB | slow_cold cpd=2e-12 temp=105 vdd=1.08 vddd=1.08 | 0.24909 | 0.7959 | met on the schematic |
 
 Figures for each corner and diode from the same run (lna, eq and ceq_bank extracted, the rest
 schematic; the model rows from the real-number model with parameters fitted at the corner), written
@@ -110,22 +108,22 @@ out of the run's folders:
 
 | Figure | tt, 2.0 pF | tt, 0.52 pF | slow_cold, 2.0 pF | slow_cold, 0.52 pF | fast_hot, 2.0 pF | fast_hot, 0.52 pF |
 |---|---|---|---|---|---|---|
-| Transimpedance at 10 MHz (dBOhm) | 81.2 | 81.0 | 81.8 | 81.6 | 81.2 | 80.7 |
-| -3 dB bandwidth (MHz) | 95 | 183 | 98 | 194 | 96 | 198 |
-| Flatness at the calibrated code (dB) | 0.43 | 0.48 | 0.43 | 0.37 | 0.27 | 0.47 |
-| Flatness at reset code 16 (dB) | 3.82 | 2.80 | 3.84 | 3.51 | 3.41 | 2.66 |
-| Calibrated code | 26 | 3 | 25 | 2 | 30 | 7 |
-| Flattest code | 27 | 3 | 26 | 2 | 29 | 7 |
+| Transimpedance at 10 MHz (dBOhm) | 81.1 | 81.1 | 81.8 | 81.5 | 81.1 | 80.6 |
+| -3 dB bandwidth (MHz) | 95 | 187 | 98 | 192 | 95 | 194 |
+| Flatness at the calibrated code (dB) | 0.44 | 0.44 | 0.44 | 0.42 | 0.23 | 0.47 |
+| Flatness at reset code 16 (dB) | 3.56 | 2.86 | 3.49 | 3.83 | 3.28 | 2.80 |
+| Calibrated code | 25 | 3 | 24 | 1 | 29 | 6 |
+| Flattest code | 26 | 3 | 25 | 2 | 29 | 6 |
 | Calibration time (us) | 5.04 | 5.04 | 5.04 | 5.04 | 5.04 | 5.04 |
-| Supply power, calibration idle (mW) | 3.27 | 3.27 | 1.92 | 1.92 | 4.91 | 4.91 |
-| N2 headroom to the buffer (V) | 0.450 | 0.450 | 0.595 | 0.595 | 0.302 | 0.302 |
-| Margin of M3 (V) | 0.152 | 0.152 | 0.168 | 0.168 | 0.155 | 0.155 |
+| Supply power, calibration idle (mW) | 3.30 | 3.30 | 1.94 | 1.94 | 4.93 | 4.93 |
+| N2 headroom to the buffer (V) | 0.450 | 0.450 | 0.595 | 0.595 | 0.303 | 0.303 |
+| Margin of M3 (V) | 0.152 | 0.152 | 0.168 | 0.168 | 0.142 | 0.142 |
 | Margin of the buffer output device (V) | 0.191 | 0.191 | 0.243 | 0.243 | 0.147 | 0.147 |
-| Sink margin with 2 uA of light (V) | 0.044 | 0.044 | 0.035 | 0.035 | 0.053 | 0.053 |
-| Flatness with 2 uA of light (dB) | 0.40 | 0.40 | 0.39 | 0.42 | 0.29 | 0.52 |
-| One code's tail at the decision (uV) | 1196 | 588 | 1592 | 815 | 1106 | 763 |
-| Decision noise, estimate from .noise (uV) | 125 | 114 | 113 | 98 | 152 | 140 |
-| Tail / (150 uV + 3 sigma) | 2.27 | 1.20 | 3.26 | 1.83 | 1.83 | 1.34 |
+| Sink margin with 2 uA of light (V) | 0.045 | 0.045 | 0.038 | 0.038 | 0.053 | 0.053 |
+| Flatness with 2 uA of light (dB) | 0.42 | 0.49 | 0.42 | 0.34 | 0.26 | 0.44 |
+| One code's tail at the decision (uV) | 1186 | 636 | 1567 | 904 | 1091 | 736 |
+| Decision noise, estimate from .noise (uV) | 135 | 124 | 125 | 112 | 159 | 147 |
+| Tail / (150 uV + 3 sigma) | 2.14 | 1.22 | 2.98 | 1.86 | 1.74 | 1.25 |
 | Off bank plate, least and greatest during calibration (V) | 1.07 to 1.20 | 1.07 to 1.20 | -0.09 to 0.41 | -0.10 to 0.08 | 1.24 to 1.34 | 1.23 to 1.34 |
 
 The rows at 1.08 V and 105 C take the devices and passives of slow_cold and fast_hot to that
@@ -133,17 +131,17 @@ supply and temperature, and run no tt case.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Noise, 1 to 80 MHz, 105 C, 2.0 pF (nA) | 25.3 | 25.5 | 25.9 |
-| THD, 2.0 pF (dB) | -40.7 | -38.0 | -45.3 |
-| THD at 1.08 V and 105 C, 2.0 pF (dB) | - | -39.9 | -43.8 |
-| Flatness at the flattest code at 1.08 V and 105 C, 2.0 pF (dB) | - | 0.77 | 0.26 |
+| Noise, 1 to 80 MHz, 105 C, 2.0 pF (nA) | 25.5 | 25.7 | 26.0 |
+| THD, 2.0 pF (dB) | -40.7 | -37.2 | -44.8 |
+| THD at 1.08 V and 105 C, 2.0 pF (dB) | - | -39.9 | -43.1 |
+| Flatness at the flattest code at 1.08 V and 105 C, 2.0 pF (dB) | - | 0.79 | 0.29 |
 | Buffer phase margin (deg) | 73.6 | 64.5 | 76.1 |
 | Step source phase margin (deg) | 113.6 | 132.0 | 78.5 |
 | Level servo phase margin (deg) | 97.3 | 98.2 | 98.7 |
-| Beta-multiplier start-up (us) | 1.19 | 1.20 | 1.00 |
-| V_GS/R reference start-up (us) | 0.95 | 0.97 | 0.78 |
-| Model against transistors at 10 MHz (dB) | 0.104 | 0.189 | 0.254 |
-| Model transimpedance at 10 MHz (dBOhm) | 81.27 | 81.99 | 80.76 |
+| Beta-multiplier start-up (us) | 1.14 | 1.26 | 1.00 |
+| V_GS/R reference start-up (us) | 1.00 | 0.97 | 0.79 |
+| Model against transistors at 10 MHz (dB) | 0.114 | 0.260 | 0.161 |
+| Model transimpedance at 10 MHz (dBOhm) | 81.25 | 82.03 | 80.57 |
 
 The equalized response at tt with the 2.0 pF diode, from the receiver run of the same sign-off
 (lna, eq and ceq_bank extracted), drawn by tcl/plot_response.tcl as `make demo` draws it:
@@ -195,17 +193,21 @@ not run again:
   average light stepped on and off after a calibration in the dark at tt. N1 and OUT settle in
   2.8 ms, limited by the loop's slew, and the code is held.
 - `make light-plot` draws the transimpedance and flatness against average light at tt below.
+- [doc/bias_ramps.rst](doc/bias_ramps.rst) (`make bias-ramps RECORD_JOBS=8` at commit e01791b, 80 s
+  of wall time and 10 CPU-minutes on 8 cores): the bias cell from its schematic after VDDA ramps of
+  10 ns to 100 us, at -40, 27 and 105 C, at 1.08, 1.2 and 1.32 V and at the seven process and
+  passive corners of the sign-off corners and crossings. In all 378 runs both currents agree with a
+  copy on a 1 us ramp within 0.0001 %, and both start-up gates sit below 6 mV.
 - [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`): written from the sign-off build of
-  `bash .ci/run` on a clean clone of commit 756436c and from `make model-records` at commit
-  7d5bc7a, whose model parameters are those of the same circuit.
+  `bash .ci/run` on a clean clone of commit 0bc6d4d and from `make model-records` at the same
+  commit, with the model's typical parameters as committed in model/rx_params_tt.sv at 89c8528.
 
 ## Layout
 
 The input stage, the equalizer and the C_eq bank are drawn, each by one Magic script in layout/
 that places the kit's device generators. `make layout` writes their GDS into build/ and `make
 pictures` draws them. Areas are the bounding boxes of the GDS that `bash .ci/run` built on a
-clean clone of commit 756436c (doc/datasheet.rst, Layout), and for ceq_bank of commit 89c8528
-after its step up.
+clean clone of commit 0bc6d4d (doc/datasheet.rst, Layout).
 
 | Block | Area | Picture |
 |---|---|---|
