@@ -9,44 +9,39 @@ Vref VREF 0 PWL(0 0 1u {vdd})
 Vss VSSA 0 0
 .csparam tstop={ramp + 20u}
 
-* loads as in bias_startup, currents through probes
-Xbias VDDA VSSA IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL IBDCR bias
+* bias with the loads of bias_startup, currents through probes
+.subckt loaded_bias VDD VSS
+Xbias VDD VSS IBLNA IBEQ IBBUF IBSTEP IBPRE IBLVL IBDCR bias
 Vlna IBLNA LNADIODE 0
-XDLNA LNADIODE LNADIODE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDLNA LNADIODE LNADIODE VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
 Veq IBEQ EQDIODE 0
-XDEQ EQDIODE EQDIODE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XDBUF IBBUF IBBUF VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XDSTEP IBSTEP IBSTEP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XDDCR IBDCR IBDCR VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XDPRE IBPRE IBPRE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XDLVL IBLVL IBLVL VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDEQ EQDIODE EQDIODE VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDBUF IBBUF IBBUF VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDSTEP IBSTEP IBSTEP VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDDCR IBDCR IBDCR VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDPRE IBPRE IBPRE VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+XDLVL IBLVL IBLVL VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
+.ends
 
-Xref VREF VSSA RLNA REQ RBUF RSTEP RPRE RLVL RDCR bias
-Vrlna RLNA RLNADIODE 0
-XRDLNA RLNADIODE RLNADIODE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-Vreq REQ REQDIODE 0
-XRDEQ REQDIODE REQDIODE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XRDBUF RBUF RBUF VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XRDSTEP RSTEP RSTEP VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XRDDCR RDCR RDCR VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XRDPRE RPRE RPRE VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
-XRDLVL RLVL RLVL VSSA VSSA sg13_lv_nmos w=2u l=1u ng=1 m=1
+Xslow VDDA VSSA loaded_bias
+Xref VREF VSSA loaded_bias
 
 .control
-save time i(Vlna) i(Veq) i(Vrlna) i(Vreq) v(xbias.su) v(xbias.su2) v(xref.su) v(xref.su2)
+save time i(v.xslow.vlna) i(v.xslow.veq) i(v.xref.vlna) i(v.xref.veq)
++ v(xslow.xbias.su) v(xslow.xbias.su2) v(xref.xbias.su) v(xref.xbias.su2)
 let tstep = tstop / 2000
 tran $&tstep $&tstop uic
 
 * currents and start-up gates over the last microsecond
 let tfrom = tstop - 1e-6
-meas tran ilna avg i(Vlna) from=$&tfrom to=$&tstop
-meas tran ieq avg i(Veq) from=$&tfrom to=$&tstop
-meas tran ilna_ref avg i(Vrlna) from=$&tfrom to=$&tstop
-meas tran ieq_ref avg i(Vreq) from=$&tfrom to=$&tstop
-meas tran su avg v(xbias.su) from=$&tfrom to=$&tstop
-meas tran su2 avg v(xbias.su2) from=$&tfrom to=$&tstop
-meas tran su_ref avg v(xref.su) from=$&tfrom to=$&tstop
-meas tran su2_ref avg v(xref.su2) from=$&tfrom to=$&tstop
+meas tran ilna avg i(v.xslow.vlna) from=$&tfrom to=$&tstop
+meas tran ieq avg i(v.xslow.veq) from=$&tfrom to=$&tstop
+meas tran ilna_ref avg i(v.xref.vlna) from=$&tfrom to=$&tstop
+meas tran ieq_ref avg i(v.xref.veq) from=$&tfrom to=$&tstop
+meas tran su avg v(xslow.xbias.su) from=$&tfrom to=$&tstop
+meas tran su2 avg v(xslow.xbias.su2) from=$&tfrom to=$&tstop
+meas tran su_ref avg v(xref.xbias.su) from=$&tfrom to=$&tstop
+meas tran su2_ref avg v(xref.xbias.su2) from=$&tfrom to=$&tstop
 
 * A reference stuck near zero prints no current figure.
 if ilna_ref > 5e-6 and ieq_ref > 5e-6
@@ -62,18 +57,9 @@ echo "vgs_iout_ua = $&iout"
 let iout = ilna * 1e6
 echo "beta_iout_ua = $&iout"
 
-* start-up gates of both copies, highest first
-let gate = su
-if su2 > gate
-  let gate = su2
-end
-if su_ref > gate
-  let gate = su_ref
-end
-if su2_ref > gate
-  let gate = su2_ref
-end
-let gate = gate * 1e3
+* highest start-up gate of both copies
+compose gates values $&su $&su2 $&su_ref $&su2_ref
+let gate = vecmax(gates) * 1e3
 echo "startup_gate_mv = $&gate"
 .endc
 
