@@ -1290,7 +1290,7 @@ device changed size.
 The bias_ramp rows and ``make bias-ramps`` show both currents at their 1 us
 values and both start-up gates below 6 mV for every ramp from 10 ns to
 100 us. The 1 us start-up of the V_GS/R current at tt went from 0.95 to
-1.00 us. In the channel at slow_cold after a 20 us ramp, CC and N2 are then
-at their operating points, but IN still sits about 0.5 V below V_B 200 us
-after the ramp, at tt too, from the DC restore cell's power-up (the
-powerup_calibration row on signoff/pending).
+1.00 us. In the channel at slow_cold with the 2.0 pF diode after a 20 us
+ramp, CC and N2 are then at their operating points, but IN still sits about
+0.5 V below V_B 200 us after the ramp, at tt too, from the DC restore cell's
+power-up (the powerup_calibration row on signoff/pending).
