@@ -1,5 +1,5 @@
-# Calibration after power-up: VDDA ramps from zero in 1 us and RST_N is released as the port table
-# allows, 2 us after VDDA is in range, then the code is compared with the flattest code
+# Calibration after power-up: VDDA ramps from zero in 1 us and RST_N is released 2 us after VDDA is
+# in range, as the powerup_calibration row asks, then the code is compared with the flattest code
 source [file join [file dirname [info script]] common.tcl]
 
 # PHOTOCURRENT (A) and RELEASE_DELAY (s after the ramp) are set by make light-powerup only

@@ -160,11 +160,12 @@ the tail gets 2 uA more, wider mirror devices join the load, the second stage
 gets 10 uA more pull-down and the gate filter is shorted, so the loop crosses
 over near 0.5 MHz and brings the sink to its current within the reset time.
 With 50 uA of light at slow_cold RST_N must stay low for 8 us after VDDA is in
-range (doc/light_powerup.rst). In the dark the supply ramp itself drives about
-2.2 uA through the diode's capacitance into IN, the fast loop turns the sink
-on, and the sink still holds IN far below V_B 2 us after the ramp, so the
-powerup row misses and stays on signoff/pending (doc/failures.rst, "Power-up
-in the dark with the DC restore"). While CAL_ON is high a transmission gate
+range (doc/light_powerup.rst). In the dark the sink comes on during the supply
+ramp and still holds IN far below V_B when RST_N is released 2 us after it, so
+calibration fails at tt with either diode and at slow_cold with the 0.52 pF
+diode. The powerup row misses and stays on signoff/pending, and no release
+time that works in the dark is known (doc/failures.rst, "Power-up in the dark
+with the DC restore"). While CAL_ON is high a transmission gate
 between the second stage and the gate filter opens, and the 3.7 pF filter
 capacitor holds the sink's gate, so the calibration step is not cancelled.
 Calibration is specified in the dark and under constant light up to 2 uA,

@@ -5,7 +5,7 @@ The plan was reviewed before design work began (findings F1 to F10), and a
 second reading of the plan added six cases (C1 to C6). The first circuit was
 then reviewed as built (R1 to R9), and the second circuit and the changes
 planned after it were reviewed too (R10 to R19). B1 was found later in the
-built bias cell. Each row below gives the failing case in
+built bias cell, and D1 in the channel's power-up. Each row below gives the failing case in
 short, its severity, what the design does about it and the run that shows
 where it stands. "Open" rows are on signoff/pending.
 
@@ -124,8 +124,9 @@ where it stands. "Open" rows are on signoff/pending.
    * - C3
      - The microcontroller may release RST_N before the bias has started.
      - risks code_error
-     - The port table asks for RST_N low until 2 us after VDDA is in range.
-     - powerup bench at slow_cold (R1).
+     - Under 50 uA of light the port table asks for RST_N low for 8 us
+       after VDDA is in range. In the dark no release time is known (D1).
+     - powerup bench at slow_cold (R1). Open.
    * - C4
      - The early sample's averaging window includes the step edge.
      - risks code_error
@@ -150,9 +151,8 @@ where it stands. "Open" rows are on signoff/pending.
        the last bits are decided on drifting mirror currents.
      - blocks code_error after a real power-up
      - A switch across each filter resistor in lna and eq, closed while
-       RST_N is low, and a fast mode of the level servo in reset. The port
-       table keeps RST_N low until 2 us after VDDA is in range, the time
-       that the powerup bench uses.
+       RST_N is low, and a fast mode of the level servo in reset. The powerup
+       bench releases RST_N 2 us after the ramp.
      - powerup.code_error_lsb at slow_cold with the 0.52 pF diode (row
        powerup_calibration).
    * - R2
@@ -338,6 +338,12 @@ where it stands. "Open" rows are on signoff/pending.
      - MS5 senses CB, which the start-up pull lifts, not CA, which it
        holds low.
      - bias_ramp rows, ``make bias-ramps``.
+   * - D1
+     - In the dark, calibration with RST_N released 2 us after a supply
+       ramp fails at tt with either diode too.
+     - blocks code_error
+     - None known; the port table withdraws the 2 us rule for the dark.
+     - powerup_calibration, at slow_cold only. Open.
 
 The design moved away from the plan in these places, each for a reason
 recorded in doc/failures.rst: the equalizer has no cascode and its bleed and

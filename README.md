@@ -199,8 +199,9 @@ not run again:
   passive corners of the sign-off corners and crossings. In all 378 runs both currents agree with a
   copy on a 1 us ramp within 0.0001 %, and both start-up gates sit below 6 mV.
 - [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`): written from the sign-off build of
-  `bash .ci/run` on a clean clone of commit 0bc6d4d and from `make model-records` at the same
-  commit, with the model's typical parameters as committed in model/rx_params_tt.sv at 89c8528.
+  `bash .ci/run` on a clean clone of commit d12d4a7 (the circuit of 0bc6d4d) and from `make
+  model-records` at commit 0bc6d4d, with the model's typical parameters as committed in
+  model/rx_params_tt.sv at 89c8528.
 
 ## Layout
 
@@ -253,7 +254,7 @@ gnuplot.
 | OUT | analog out | to the ADC and slicer, 2 pF, at about VDDA - 0.6 VREF (0.84 V at 1.2 V) |
 | VREF | analog in | 0.6 V reference, sets the calibration step and, as 0.6 VREF, the drop from VDDA to N2 and OUT |
 | CLK | in | 20 MHz, 50 % duty |
-| RST_N | in | low holds reset and lets the bias filters, the level servo and the DC restore loop settle fast, and its release starts calibration. Keep it low until 2 us after VDDA is in range, and 8 us under 50 uA of average light (doc/light_powerup.rst). With the DC restore cell the dark power-up at 2 us misses at slow_cold and is on signoff/pending. The release may come at any CLK phase, because the sequencer takes it through a two-flop synchronizer |
+| RST_N | in | low holds reset and lets the bias filters, the level servo and the DC restore loop settle fast, and its release starts calibration. In the dark, calibration after a supply ramp with RST_N released 2 us later fails at tt with either diode and at slow_cold with the 0.52 pF diode (signoff/pending), and no release time that works in the dark is known. Under 50 uA of average light keep it low for 8 us after VDDA is in range (doc/light_powerup.rst, run at slow_cold). The release may come at any CLK phase, because the sequencer takes it through a two-flop synchronizer |
 | CAL_EN | in | 1 calibrates after reset, 0 takes the code from CODE_IN |
 | CODE_IN[4:0] | in | code in pin mode |
 | CODE[4:0], CAL_DONE | out | code in use, and high once it is final |
