@@ -199,7 +199,7 @@ not run again:
   passive corners of the sign-off corners and crossings. In all 378 runs both currents agree with a
   copy on a 1 us ramp within 0.0001 %, and both start-up gates sit below 6 mV.
 - [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`): written from the sign-off build of
-  `bash .ci/run` on a clean clone of commit d12d4a7 (the circuit of 0bc6d4d) and from `make
+  `bash .ci/run` on a clean clone of commit e39d1b3 (the circuit of 0bc6d4d) and from `make
   model-records` at commit 0bc6d4d, with the model's typical parameters as committed in
   model/rx_params_tt.sv at 89c8528.
 
