@@ -83,16 +83,17 @@ crossing-thd-%:
 
 BIAS_RAMP_CORNERS := tt slow_cold fast_hot fast_hot_low_supply slow_hot_low_supply slow_bcs_cold_low_supply \
   fast_wcs_cold_high_supply
+BIAS_RAMP_SWEEPS := temp=-40,27,105 vdd=1.08,1.2,1.32 ramp=1e-8,1e-6,2e-6,5e-6,2e-5,1e-4
 
 bias-ramps: netlist
 	rm -rf build/bias_ramps
 	mkdir -p build/bias_ramps
 	$(call record_sim,build/bias_ramps/runs,bench/crossings.toml bias_ramp --corner $(subst $(space),$(,),$(BIAS_RAMP_CORNERS)) \
-	  --samples 0 --at temp=-40$(,)27$(,)105 --at vdd=1.08$(,)1.2$(,)1.32 --at ramp=1e-8$(,)1e-6$(,)2e-6$(,)5e-6$(,)2e-5$(,)1e-4)
+	  --samples 0 $(foreach sweep,$(BIAS_RAMP_SWEEPS),--at $(sweep)))
 	tclsh tcl/figure_table.tcl sweep \
 	  "make bias-ramps at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' plus uncommitted changes')" \
 	  build/bias_ramps/runs bias_ramp \
-	  "$(BIAS_RAMP_CORNERS)" "temp vdd ramp" "vgs_error_pct beta_error_pct startup_gate_mv vgs_iout_ua beta_iout_ua" \
+	  "$(BIAS_RAMP_CORNERS)" "$(BIAS_RAMP_SWEEPS)" "vgs_error_pct beta_error_pct startup_gate_mv vgs_iout_ua beta_iout_ua" \
 	  > doc/bias_ramps.rst
 
 # Recorded outside CI: calibration at tt with each diode scaled over one code step (6.5 %) in ten

@@ -2,7 +2,9 @@
 #
 #   figure_table.tcl crossings COMMAND OUT CORNERS RUNS
 #   figure_table.tcl mismatch COMMAND OUT CORNER SAMPLES RUNS FIGURES
-#   figure_table.tcl sweep COMMAND OUT BENCH CORNERS PARAMETERS FIGURES
+#   figure_table.tcl sweep COMMAND OUT BENCH CORNERS SWEEPS FIGURES
+#
+# A SWEEPS item is PARAMETER=V1,V2,...
 #
 # A RUNS item is BENCH or BENCH:PARAMETER=VALUE. The table is written even when
 # figures are missing, and the exit status is then 1.
@@ -37,8 +39,9 @@ proc read_run {folder} {
     return [list $figures $reason]
 }
 
-# Run folders are named CORNER, then _PARAMETER_VALUE, then _sample_N.
-proc find_run {out bench corner parameter value sample} {
+# Run folders are named CORNER, then _PARAMETER_VALUE for each parameter, then _sample_N.
+# PAIRS is a list of PARAMETER VALUE, empty for a run at the corner alone.
+proc find_run {out bench corner pairs sample} {
     foreach folder [glob -nocomplain -type d -directory $out */spec/$bench/* spec/$bench/*] {
         set name [file tail $folder]
         if {![string match ${corner}* $name]} { continue }
@@ -46,12 +49,16 @@ proc find_run {out bench corner parameter value sample} {
         set found_sample 0
         regexp {^(.*)_sample_(\d+)$} $rest -> rest found_sample
         if {$found_sample != $sample} { continue }
-        if {$parameter eq ""} {
-            if {$rest eq ""} { return $folder }
-        } elseif {[regexp "^_${parameter}_(\\S+)$" $rest -> found]
-                  && [string is double -strict $found] && $found == $value} {
-            return $folder
+        set matched 1
+        foreach {parameter value} $pairs {
+            if {![regexp "_${parameter}_(\[^_\]+)(?=_|$)" $rest whole found]
+                    || ![string is double -strict $found] || $found != $value} {
+                set matched 0
+                break
+            }
+            set rest [string map [list $whole ""] $rest]
         }
+        if {$matched && $rest eq ""} { return $folder }
     }
     return ""
 }
@@ -61,6 +68,10 @@ proc split_run {run} {
     set value ""
     regexp {^([^:]+):(\w+)=(\S+)$} $run -> run parameter value
     return [list $run $parameter $value]
+}
+
+proc pairs {parameter value} {
+    return [expr {$parameter eq "" ? {} : [list $parameter $value]}]
 }
 
 proc run_title {bench parameter value} {
@@ -117,7 +128,7 @@ if {$mode eq "crossings"} {
         set results {}
         set names [expr {[dict exists $judged $bench] ? [dict get $judged $bench] : {}}]
         foreach corner $corners {
-            set result [read_run [find_run $out $bench $corner $parameter $value 0]]
+            set result [read_run [find_run $out $bench $corner [pairs $parameter $value] 0]]
             lappend results $result
             foreach name [dict keys [lindex $result 0]] {
                 if {$name ni $names} { lappend names $name }
@@ -141,7 +152,7 @@ if {$mode eq "crossings"} {
         lassign [split_run $run] bench parameter value
         set rows {}
         for {set sample 0} {$sample <= $samples} {incr sample} {
-            lassign [read_run [find_run $out $bench $corner $parameter $value $sample]] figures reason
+            lassign [read_run [find_run $out $bench $corner [pairs $parameter $value] $sample]] figures reason
             set row [list [expr {$sample ? $sample : "nominal"}]]
             foreach name $names { lappend row [cell $figures $name $reason] }
             lappend rows $row
@@ -158,7 +169,7 @@ if {$mode eq "crossings"} {
     set codes {}
     set bests {}
     foreach value $values {
-        lassign [read_run [find_run $out $bench $corner $parameter $value 0]] figures reason
+        lassign [read_run [find_run $out $bench $corner [pairs $parameter $value] 0]] figures reason
         set row [list $value]
         foreach name $names { lappend row [cell $figures $name $reason] }
         lappend rows $row
@@ -174,36 +185,28 @@ if {$mode eq "crossings"} {
         append body "Mean signed code error (calibrated less flattest) over the [llength $codes] points\nwith both codes: [format %+.2f $mean] LSB.\n\n"
     }
 } elseif {$mode eq "sweep"} {
-    lassign [lrange $argv 3 end] bench corners parameters names
+    lassign [lrange $argv 3 end] bench corners sweeps names
     set title "Sweep of $bench"
     set intro "Each figure as the run printed it, one table for each corner and one row for each run, with every block that the bench holds simulated from its schematic."
-    set pattern [format {^(?:_(?:%s)_[^_]+)+$} [join $parameters |]]
-    set folders [glob -nocomplain -type d -directory $out */spec/$bench/* spec/$bench/*]
+    # Every combination of the swept values, the first parameter outermost, each in rising order
+    set parameters {}
+    set combinations [list {}]
+    foreach sweep $sweeps {
+        if {![regexp {^(\w+)=(\S+)$} $sweep -> parameter values]} { error "a sweep is PARAMETER=V1,V2,...: '$sweep'" }
+        lappend parameters $parameter
+        set longer {}
+        foreach combination $combinations {
+            foreach value [lsort -real [split $values ,]] { lappend longer [concat $combination [list $parameter $value]] }
+        }
+        set combinations $longer
+    }
     foreach corner $corners {
         set rows {}
-        foreach folder $folders {
-            set name [file tail $folder]
-            if {![string match ${corner}_* $name]} { continue }
-            set rest [string range $name [string length $corner] end]
-            if {![regexp $pattern $rest]} { continue }
-            set row {}
-            foreach parameter $parameters {
-                if {![regexp [format {_%s_([^_]+)} $parameter] $rest -> value]} { break }
-                lappend row $value
-            }
-            if {[llength $row] < [llength $parameters]} { continue }
-            lassign [read_run $folder] figures reason
+        foreach combination $combinations {
+            lassign [read_run [find_run $out $bench $corner $combination 0]] figures reason
+            set row [dict values $combination]
             foreach figure $names { lappend row [cell $figures $figure $reason] }
             lappend rows $row
-        }
-        if {![llength $rows]} {
-            lappend notes "no run at $corner"
-            append body "$corner\n[string repeat - [string length $corner]]\n\nNo run \[[llength $notes]\].\n\n"
-            continue
-        }
-        # Rows in the order of the parameters, each numerically
-        for {set index [expr {[llength $parameters] - 1}]} {$index >= 0} {incr index -1} {
-            set rows [lsort -real -index $index $rows]
         }
         set header $parameters
         foreach figure $names { lappend header [literal $figure] }
