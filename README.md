@@ -28,22 +28,24 @@ keeps its transimpedance and flatness from the dark to 50 uA of average light.
 
 ## Results
 
-The sign-off table below is `spec/table.md` of `signoff run signoff/receiver.toml`, run by
-`bash .ci/run` on a clean clone of commit 0bc6d4d (25 minutes of wall time on 8 cores, 144
-CPU-minutes: 8534 s user and 91 s system, with a model run sharing the machine). It gives the
-worst figure of each row over the three corners, both diodes and, where a row asks, 10 mismatch
-samples. The input stage, the equalizer and the C_eq bank are simulated from their extracted
-layouts in every transistor row, and the other blocks, the DC restore cell among them, from their
-schematics. The three drawn blocks passed DRC, LVS and their own rows (SIGNOFF PASS each), and
-the four planted faults of the receiver were caught. The receiver ended SIGNOFF OPEN, because its
-one failing row, the dark power-up, is on the pending list.
+The sign-off table below is `spec/table.md` of `signoff run signoff/receiver.toml`, run by `bash
+.ci/run` on a clean clone of commit 0bc6d4d (25 minutes of wall time on 8 cores, 144 CPU-minutes:
+8534 s user and 91 s system, with a model run sharing the machine). It gives the worst figure of
+each row over the three corners, both diodes and, where a row asks, 10 mismatch samples. The input
+stage, the equalizer and the C_eq bank are simulated from their extracted layouts in every
+transistor row, and the other blocks, the DC restore cell among them, from their schematics, as the
+cells.spice of every run folder shows; signoff's status column says "on the schematic" for every
+transistor row all the same. The three drawn blocks passed DRC, LVS and their own rows (SIGNOFF PASS
+each), and the four planted faults of the receiver were caught. The receiver ended SIGNOFF OPEN,
+because its one failing row, the dark power-up, is on the pending list.
 
 Inside the specification's ranges these cases miss and stay on [signoff/pending](signoff/pending),
-each after recorded attempts in doc/failures.rst: the dark power-up at slow_cold with the DC
-restore cell (code 31 against 2), the comparator's offset at 1.08 V with slow devices (250 and
-270 uV against 150 uV), and, with wcs passives at 1.08 V and 105 C, the bandwidth (72 and 77 MHz
-against 80 MHz) with the rows that go with it (doc/crossings.rst). The two stretch rows, noise
-and THD, are printed and missed.
+each after recorded attempts in doc/failures.rst: calibration in the dark with RST_N released 2 us
+after a supply ramp, which fails at tt with either diode and at slow_cold with the 0.52 pF diode
+(the row runs at slow_cold only: code 31 against 2), the comparator's offset at 1.08 V with slow
+devices (250 and 270 uV against 150 uV), and, with wcs passives at 1.08 V and 105 C, the bandwidth
+(72 and 77 MHz against 80 MHz) with the rows that go with it (doc/crossings.rst). The two stretch
+rows, noise and THD, are printed and missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
